@@ -1,0 +1,74 @@
+"""Kit files: device names, model libraries and sections, W/L limits, supply (kits/*.yaml)."""
+
+import dataclasses
+import os
+from pathlib import Path
+
+import yaml
+
+from .errors import InputError
+
+KITS = Path(__file__).parent / "kits"
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    kind: str            # "n" or "p"
+    name: str            # the kit's subcircuit name
+    w_um: tuple          # (least, greatest) width of the model's range
+    l_um: tuple          # (least, greatest) length of the model's range
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path           # PDK_ROOT/<kit>
+    spiceinit: Path
+    models_dir: Path
+    model_lib: str
+    sections: dict
+    magicrc: Path
+    supply_v: float
+    supplies_v: tuple
+    temps_c: tuple
+    devices: dict
+    grid_um: float
+
+    def section(self, corner):
+        if corner not in self.sections:
+            raise InputError(f"corner {corner!r}: kit {self.name} has {', '.join(self.sections)}")
+        return self.sections[corner]
+
+    def device(self, kind):
+        return self.devices[kind]
+
+    def check_size(self, kind, w_um, l_um, what):
+        """Raise InputError when a width or length lies outside the model's range or off the grid."""
+        dev = self.devices[kind]
+        for label, value, (low, high) in (("width", w_um, dev.w_um), ("length", l_um, dev.l_um)):
+            if not low - 1e-9 <= value <= high + 1e-9:
+                raise InputError(f"{what}: {label} {value:g} um is outside {dev.name}'s range {low:g} to {high:g} um")
+            if abs(value / self.grid_um - round(value / self.grid_um)) > 1e-6:
+                raise InputError(f"{what}: {label} {value:g} um is not a multiple of the {self.grid_um:g} um grid")
+
+
+def names():
+    return sorted(path.stem for path in KITS.glob("*.yaml"))
+
+
+def load(name, pdk_root=None):
+    """The kit called name. An unknown kit or a missing PDK_ROOT raises InputError with one line."""
+    path = KITS / f"{name}.yaml"
+    if not path.is_file():
+        raise InputError(f"kit {name!r}: no such kit (known: {', '.join(names())})")
+    data = yaml.safe_load(path.read_text())
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise InputError("PDK_ROOT is not set: it names the folder that holds the process kits")
+    root = Path(pdk_root) / data["pdk_dir"]
+    devices = {kind: Device(kind, d["name"], tuple(d["w_um"]), tuple(d["l_um"])) for kind, d in data["devices"].items()}
+    return Kit(
+        name=data["name"], root=root, spiceinit=root / data["spiceinit"], models_dir=root / data["models_dir"],
+        model_lib=data["model_lib"], sections=dict(data["sections"]), magicrc=root / data["magicrc"],
+        supply_v=float(data["supply_v"]), supplies_v=tuple(data["supplies_v"]), temps_c=tuple(data["temps_c"]),
+        devices=devices, grid_um=float(data["grid_um"]))

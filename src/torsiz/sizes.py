@@ -1,0 +1,151 @@
+"""The sizes.yaml schema: load, validate, write.
+
+A sizes file is the one hand-off between sizing and every later step (architecture, section 4).
+
+    format: 1
+    kit: ihp-sg13g2
+    generator: ...            # what wrote the file
+    cells:
+      cmp_tap08:
+        kind: comparator
+        tap: 8
+        target: {vm_v: 1.6, ids_ua: 2.0, corner: tt, vdd_v: 3.3, temp_c: 27}
+        quantizer:            # the clocked quantization inverter
+          l_um: 1.0           # unit length of the stacked input devices
+          n: {w_um: 0.3, stack: 9}
+          p: {w_um: 0.3, stack: 3}
+          footer: {w_um: 0.3, l_um: 0.45}
+          header: {w_um: 0.3, l_um: 0.40}
+        sharpener: same       # or a mapping of the quantizer's form
+
+"Wn" and "Wp" of a device mean its width and its stack count together.
+"""
+
+import os
+import tempfile
+from pathlib import Path
+
+import yaml
+
+from . import kit as kits
+from .errors import InputError
+
+FORMAT = 1
+MAX_STACK = 20
+
+
+def _need(mapping, key, where, kind):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise InputError(f"{where}: missing field {key!r}")
+    value = mapping[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise InputError(f"{where}.{key}: {value!r} is not a number")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise InputError(f"{where}.{key}: {value!r} is not a whole number")
+        return value
+    if not isinstance(value, kind):
+        raise InputError(f"{where}.{key}: {value!r} is not a {kind.__name__}")
+    return value
+
+
+def _inverter(data, where, kit):
+    """Validate one clocked inverter and return it in canonical form."""
+    l_um = _need(data, "l_um", where, float)
+    out = {"l_um": l_um}
+    for kind in ("n", "p"):
+        dev = _need(data, kind, where, dict)
+        w_um = _need(dev, "w_um", f"{where}.{kind}", float)
+        stack = _need(dev, "stack", f"{where}.{kind}", int)
+        if not 1 <= stack <= MAX_STACK:
+            raise InputError(f"{where}.{kind}.stack: {stack} is outside 1 to {MAX_STACK}")
+        kit.check_size(kind, w_um, l_um, f"{where}.{kind}")
+        out[kind] = {"w_um": w_um, "stack": stack}
+    for switch, kind in (("footer", "n"), ("header", "p")):
+        dev = _need(data, switch, where, dict)
+        w_um = _need(dev, "w_um", f"{where}.{switch}", float)
+        sl_um = _need(dev, "l_um", f"{where}.{switch}", float)
+        kit.check_size(kind, w_um, sl_um, f"{where}.{switch}")
+        out[switch] = {"w_um": w_um, "l_um": sl_um}
+    return out
+
+
+def validate(data, source="sizes"):
+    """Check a loaded sizes mapping against the schema and the kit; return it in canonical form."""
+    if not isinstance(data, dict):
+        raise InputError(f"{source}: not a mapping of fields")
+    fmt = _need(data, "format", source, int)
+    if fmt != FORMAT:
+        raise InputError(f"{source}: format {fmt} is not {FORMAT}")
+    kit_name = _need(data, "kit", source, str)
+    try:
+        kit = kits.load(kit_name)
+    except InputError as error:
+        raise InputError(f"{source}: {error}") from None
+    cells = _need(data, "cells", source, dict)
+    if not cells:
+        raise InputError(f"{source}: cells is empty")
+    out = {"format": fmt, "kit": kit_name, "generator": str(data.get("generator", "")), "cells": {}}
+    for name, cell in cells.items():
+        where = f"{source}: cells.{name}"
+        if not str(name).isidentifier():
+            raise InputError(f"{where}: a cell name is letters, digits and _")
+        kind = _need(cell, "kind", where, str)
+        if kind != "comparator":
+            raise InputError(f"{where}.kind: {kind!r} is not a cell kind torsiz draws (comparator)")
+        target = _need(cell, "target", where, dict)
+        tgt = {key: _need(target, key, f"{where}.target", float) for key in ("vm_v", "ids_ua", "vdd_v", "temp_c")}
+        tgt["corner"] = _need(target, "corner", f"{where}.target", str)
+        if not 0 < tgt["vm_v"] < tgt["vdd_v"]:
+            raise InputError(f"{where}.target.vm_v: {tgt['vm_v']:g} V is outside the supply 0 to {tgt['vdd_v']:g} V")
+        quantizer = _inverter(_need(cell, "quantizer", where, dict), f"{where}.quantizer", kit)
+        sharpener = cell.get("sharpener", "same")
+        if sharpener != "same":
+            sharpener = _inverter(sharpener, f"{where}.sharpener", kit)
+        out["cells"][name] = {"kind": kind, "tap": _need(cell, "tap", where, int), "target": tgt,
+                              "quantizer": quantizer, "sharpener": sharpener}
+    return out
+
+
+def load(path):
+    """Load and validate a sizes file. A missing file, garbled YAML or a bad field raises InputError."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        where = f" at line {mark.line + 1}" if mark else ""
+        raise InputError(f"{path}: not valid YAML{where}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text file") from None
+    return validate(data, str(path))
+
+
+def inverter_cells(name, cell):
+    """The clocked-inverter cells of a comparator, as {cell name: sizes}, quantizer first."""
+    cells = {f"{name}_inv": cell["quantizer"]}
+    if cell["sharpener"] != "same":
+        cells[f"{name}_shp"] = cell["sharpener"]
+    return cells
+
+
+def sharpener_cell(name, cell):
+    return f"{name}_inv" if cell["sharpener"] == "same" else f"{name}_shp"
+
+
+def write_atomic(path, text):
+    """Write text to path through a temporary name in the same folder, so no partial file is left."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as out:
+            out.write(text)
+        os.replace(temp, path)
+    except BaseException:
+        Path(temp).unlink(missing_ok=True)
+        raise

@@ -1,0 +1,61 @@
+# torsiz
+
+torsiz sizes threshold-inverter quantizers and neuron cells on IHP SG13G2 thick-oxide CMOS
+(sg13_hv_nmos, sg13_hv_pmos, 3.3 V). It renders the cells as SPICE, writes their layouts as Magic
+Tcl, and renders the benches that sign them off.
+
+## Set up
+
+    python3 -m pip install ".[test]"
+
+installs torsiz and its test extra (numpy, scipy, jinja2, pyyaml, pytest) and the command `torsiz`.
+
+The project also needs, on PATH: ngspice 45 (with the kit's OSDI models), Magic 8.3, KLayout, make,
+and `signoff`, the sign-off command of this workplace. The IHP SG13G2 kit lies under PDK_ROOT
+(default /opt/pdk). `.ci/run` fails with one line when any of them is missing.
+
+## Test
+
+    make test
+
+runs, in order:
+1. `python3 -m pytest -q`: the unit tests.
+2. `make cmp`: renders and lays out cmp_tap08, the clocked comparator of tap 8, and builds
+   build/gds/cmp_tap08_inv.gds and build/gds/cmp_tap08.gds in Magic.
+3. `signoff run signoff/cmp.toml`: DRC, LVS, extraction and the cell's rows over 5 processes,
+   3 supplies and 3 temperatures. It must end in SIGNOFF PASS.
+4. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against its specification. q4 is not built
+   yet, so it must end in SIGNOFF OPEN, with every open item on signoff/pending.
+
+`bash .ci/run` installs the package, runs `make test` and prints signoff/pending.
+
+## Sign-off
+
+`signoff` is a tool the project needs: it judges what torsiz builds and builds nothing itself. The last
+line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed stands on signoff/pending, the one list of figures not yet met and parts not yet built.
+signoff/q4.limits.toml, the specification of q4, and signoff/pending are copies of a locked set that
+`signoff run` compares.
+
+## Commands
+
+    torsiz render SIZES -o DIR
+
+writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.sp for every comparator.
+
+    torsiz layout SIZES -o DIR
+
+writes DIR/layout/CELL.tcl, the Magic Tcl of every cell. Run from the project's root, each script
+writes build/mag/CELL.mag and build/gds/CELL.gds (`make cmp` runs them).
+
+Both exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
+the kit's model range), with one line naming the input and what is wrong, and leave no output file.
+
+The other commands of the plan (char, inverter, flash, verify, neuron) are not built yet; each stands
+on signoff/pending.
+
+## The cell cmp_tap08
+
+Sizes: tests/cases/cmp_tap08.yaml, written by hand from the study "Sizing of cmp_tap08" (docs/studies).
+Rendered views: designs/cmp_tap08 (spice, benches, layout), made by `make designs` and held equal to a
+fresh build by signoff's rebuilt check. The datasheet is docs/cmp_tap08.md.

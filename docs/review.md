@@ -1,0 +1,41 @@
+# Review table
+
+One row for each finding of "Design review of the architecture" (R1 to R10) and each case of
+"Cases from a second review of the plan" (S1, S2): the test or run that covers it, or "not built yet"
+with the piece of "torsiz: architecture", section 8, that will build it.
+
+## Design review of the architecture
+
+| finding | subject | covered by |
+|---|---|---|
+| R1 | evaluate window t_eval = 0.6 us, not the whole period | not built yet: piece 7 (sequencer and its delay benches at ss 3.0 V 85 C and ff 3.6 V -40 C) and piece 9 (conversion bench, rows 3 and 4). cmp_tap08 has the clock switches the window needs: its off bench (signoff/cmp.toml, row off_current) holds the supply current with EVAL low at 1 nA or less at ff, 3.6 V, 85 C. |
+| R2 | clocked decision against the static code | not built yet: piece 9 (conversion.decision_errors) and piece 3 (the solver's settling check within t_eval). |
+| R3 | predictions at the 9 tt points, 15 x 9 in sizes.yaml | not built yet: piece 3 (`torsiz inverter`, issue "torsiz inverter: thresholds from the tables"). |
+| R4 | Q and T nets probed under a layout fault | cmp_tap08 labels Q and OUT on metal in its top cell; signoff/cmp.toml's lvs checks them as ports and its trip bench reads them on the extracted netlist. q4's top cell with Q1..Q15 and T1..T15: not built yet, piece 8. |
+| R5 | sweep from 0 V to VDD; every figure always printed | cmp_tap08's benches sweep VIN from 0 V to VDD at each supply (tests/test_render.py, test_benches_sweep_0_to_vdd_and_keep_no_temperature); crossings are interpolated and a missing crossing fails the run (tests/test_measure.py). q4's transfer and trips benches: not built yet, piece 5. |
+| R6 | table provenance, refusal of another table | not built yet: piece 2 (`torsiz char`, issue "torsiz char: device tables over corners and temperatures"). |
+| R7 | fault patches reach the simulated netlist | not built yet: piece 10; the solver swap comes with piece 3. The Makefile already builds with the tree's own code (PYTHONPATH=src), so a patched copy builds with its patch. |
+| R8 | row 5 not following the Wn/Wp swap | not built yet: piece 3. |
+| R9 | benches within CI's 120 minutes on 2 cores | docs/budget.md records the seconds of `signoff run signoff/cmp.toml`; q4's benches: not built yet, pieces 5, 9 and 12. |
+| R10 | pieces of about three hours | the order of architecture section 8; piece 1 is the issue "The clocked comparator slice for one tap". |
+
+## Cases from a second review of the plan
+
+Both cases were read against the plan; nothing was simulated, since the conversion bench is not built.
+Both hold for the plan as written. The rule of each now stands in the description of the conversion
+bench below, and the case stands on signoff/pending under q4:spec:*.
+
+| case | subject | status |
+|---|---|---|
+| S1 | The far-near order (0, 15, 1, 14, ...) tests T1..T7 only falling and T9..T15 only rising at small overdrive: Q_k holds its last state between conversions, so at the code-1 centre T1 is already high from the code-15 level, and at the code-14 centre T15 is already low. Only T8 is tested both ways. | holds; not built yet: piece 9. |
+| S2 | No clocked decision is made at the 0.25 LSB distance that row clocked_decisions sets: the levels are code centres (about 0.5 LSB from a trip) and static transitions (0 LSB, excluded). A comparator whose clocked trip lies 0.3 LSB from its static trip passes. | holds; not built yet: piece 9. |
+
+### Rules for the conversion bench (piece 9)
+
+1. The 16 code centres run in rising order, then in falling order, so that comparator k swings from
+   the opposite rail at its own nearest level in both directions.
+2. Decisions are also taken at T[k] - 0.25 LSB and T[k] + 0.25 LSB for k = 1..15, with T[k] the static
+   trips of that PVT point, each approached from the opposite state of comparator k.
+3. The 15 static transition levels follow, for the supply current (row 3) and the proof row.
+4. docs/budget.md gets the conversion count that these levels make (16 x 2 + 30 + 15 = 77 a PVT point)
+   against the 31 of the plan, before the bench is run in CI.
