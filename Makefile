@@ -30,10 +30,12 @@ $(CMP)/layout/cmp_tap08.tcl: $(CMP_SIZES) $(TOOL)
 # Magic writes build/mag/CELL.mag and build/gds/CELL.gds; the comparator reads its inverter's .mag.
 build/gds/cmp_tap08_inv.gds: $(CMP)/layout/cmp_tap08.tcl
 	mkdir -p build/mag build/gds build/logs
+	rm -f $@
 	$(MAGIC) $(CMP)/layout/cmp_tap08_inv.tcl > build/logs/magic_cmp_tap08_inv.log 2>&1 < /dev/null
 	test -s $@
 
 build/gds/cmp_tap08.gds: $(CMP)/layout/cmp_tap08.tcl build/gds/cmp_tap08_inv.gds $(CMP)/spice/cmp_tap08.spice
+	rm -f $@
 	$(MAGIC) $(CMP)/layout/cmp_tap08.tcl > build/logs/magic_cmp_tap08.log 2>&1 < /dev/null
 	test -s $@
 

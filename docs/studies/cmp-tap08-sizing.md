@@ -55,3 +55,6 @@ schematic. Trip: VIN where OUT crosses VIN. Current: supply current there. Targe
 | 10 | 3 | 0.40 | 1.6896 | 2.049 |
 | 10 | 3 | 0.50 | 1.7399 | 2.242 |
 | 10 | 3 | 0.60 | 1.7819 | 2.409 |
+
+Chosen for cmp_tap08: 9 nMOS and 3 pMOS, both W 0.30 um: the row nearest 1.600 V whose current
+lies within 2 uA +/- 20 %, at the least width (the least channel area of the rows that do).
