@@ -1,0 +1,32 @@
+# Budget
+
+Counts and seconds of the benches and sign-off runs, each with the run that made it. The plan's
+budgets are in "torsiz: architecture", section 7. CI has 120 minutes on 2 cores.
+
+## signoff run signoff/cmp.toml
+
+Runs of 2026-12-23 at commit d896de4, on this workplace's 8-core machine.
+
+| # | run | cores (-j) | wall | group seconds printed by signoff |
+|---|---|---|---|---|
+| 1 | `signoff run signoff/cmp.toml` | 8 (default) | 31 s | drc 7, spec 30 |
+| 2 | `signoff run signoff/cmp.toml -j 2` | 2 | 100 s | drc 16, spec 99, lvs 1, pex 1 |
+| 3 | `bash .ci/run` on a clean clone, empty HOME | 8 | 41 s | pytest 2.6 s, drc 6, spec 28 |
+
+Runs per sign-off: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1.
+
+## Seconds per run and per point
+
+Measured by running the deck that signoff wrote (tt, 3.3 V, 27 C, extracted netlist) in ngspice
+alone, one thread, on the same machine:
+
+| # | bench | points | seconds | seconds per point |
+|---|---|---|---|---|
+| 1 | trip (cmp_tap08, 28 devices and their wiring capacitance) | 10,001 DC points | 2.98 | 0.30 ms |
+
+## Other runs
+
+| # | run | wall |
+|---|---|---|
+| 1 | `python3 docs/studies/cmp_tap08_sizing.py` (48 DC sweeps of 6,601 points, schematic) | 45 s |
+| 2 | `make cmp` (render, layout, Magic for two cells) | 1.1 s |
