@@ -56,6 +56,6 @@ on signoff/pending.
 
 ## The cell cmp_tap08
 
-Sizes: tests/cases/cmp_tap08.yaml, written by hand from the study "Sizing of cmp_tap08" (docs/studies).
+Sizes: tests/cases/cmp_tap08.yaml, taken from the study "Sizing of cmp_tap08" (docs/studies), not written by a torsiz command.
 Rendered views: designs/cmp_tap08 (spice, benches, layout), made by `make designs` and held equal to a
 fresh build by signoff's rebuilt check. The datasheet is docs/cmp_tap08.md.
