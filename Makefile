@@ -1,7 +1,8 @@
 # torsiz: build and test.
+#   make tables    characterises the thick-oxide devices at tt, -40/27/85 C into build/tables
 #   make cmp       renders and lays out cmp_tap08 from its sizes, then builds build/gds/cmp_tap08*.gds in Magic
 #   make designs   copies the freshly built views of cmp_tap08 into designs/ (commit them)
-#   make test      pytest, make cmp, signoff run signoff/cmp.toml (must end SIGNOFF PASS) and
+#   make test      make tables, pytest, make cmp, signoff run signoff/cmp.toml (must end SIGNOFF PASS) and
 #                  signoff run signoff/q4.toml (must end SIGNOFF OPEN: q4 is not built yet)
 
 SHELL := bash
@@ -17,7 +18,12 @@ CMP_SIZES := tests/cases/cmp_tap08.yaml
 CMP := build/cmp_tap08
 TOOL := $(wildcard src/torsiz/*.py src/torsiz/layout/*.py src/torsiz/templates/*.j2 src/torsiz/kits/*.yaml)
 
-.PHONY: cmp designs test pytest signoff-cmp signoff-q4 clean
+.PHONY: tables cmp designs test pytest signoff-cmp signoff-q4 clean
+
+# What the quantizer's sizing needs: tt at the three temperatures; tables are never committed.
+# torsiz char keeps a table whose header already matches the request.
+tables:
+	$(TORSIZ) char --corners tt --temps -40,27,85 --l 1u -o build/tables > /dev/null
 
 cmp: build/gds/cmp_tap08_inv.gds build/gds/cmp_tap08.gds
 
@@ -44,7 +50,7 @@ designs: $(CMP)/spice/cmp_tap08.spice $(CMP)/layout/cmp_tap08.tcl
 	mkdir -p designs/cmp_tap08
 	cp -r $(CMP)/spice $(CMP)/benches $(CMP)/layout designs/cmp_tap08/
 
-pytest:
+pytest: tables
 	$(PYTHON) -m pytest -q
 
 signoff-cmp: cmp

@@ -19,7 +19,8 @@ and `signoff`, the sign-off command of this workplace. The IHP SG13G2 kit lies u
     make test
 
 runs, in order:
-1. `python3 -m pytest -q`: the unit tests.
+1. `make tables`, then `python3 -m pytest -q`: the unit tests, and the tables against a direct
+   ngspice operating point at four points off the grid.
 2. `make cmp`: renders and lays out cmp_tap08, the clocked comparator of tap 8, and builds
    build/gds/cmp_tap08_inv.gds and build/gds/cmp_tap08.gds in Magic.
 3. `signoff run signoff/cmp.toml`: DRC, LVS, extraction and the cell's rows over 5 processes,
@@ -39,6 +40,16 @@ signoff/q4.limits.toml, the specification of q4, and signoff/pending are copies 
 
 ## Commands
 
+    torsiz char --corners tt,ss,ff,sf,fs [--temps -40,27,85] [--l 1u,2u] [-o tables]
+
+sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice and writes one table per corner and temperature
+(CORNER_TEMPC.npz, -40 C as m40C): ID, gm and gds over L (the lengths asked for and 0.45/0.40, 0.6, 1,
+2, 4, 10 um), W (0.3, 0.5, 1, 2, 5 um), VSB (0 to 2.1 V in 0.3 V steps), VGS and VDS (0 to 3.6 V in
+50 mV steps). One ngspice run per device, corner and temperature, one per core at a time. A table
+whose header already matches the request is kept. A new tt 27 C table that misses one of three
+measured points by more than 5 % is not written, and the command exits 1. `make tables` makes the
+tt tables at -40, 27 and 85 C in build/tables. `--step`, `--w` and `--vsb` make a smaller grid.
+
     torsiz render SIZES -o DIR
 
 writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.sp for every comparator.
@@ -51,8 +62,8 @@ writes build/mag/CELL.mag and build/gds/CELL.gds (`make cmp` runs them).
 Both exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
 the kit's model range), with one line naming the input and what is wrong, and leave no output file.
 
-The other commands of the plan (char, inverter, flash, verify, neuron) are not built yet; each stands
-on signoff/pending.
+The other commands of the plan (inverter, flash, verify, neuron) are not built yet; each stands on
+signoff/pending.
 
 ## The cell cmp_tap08
 

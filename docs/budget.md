@@ -30,3 +30,17 @@ alone, one thread, on the same machine:
 |---|---|---|
 | 1 | `python3 docs/studies/cmp_tap08_sizing.py` (48 DC sweeps of 6,601 points, schematic) | 45 s |
 | 2 | `make cmp` (render, layout, Magic for two cells) | 1.1 s |
+
+## torsiz char
+
+Run of 2026-12-23 on this workplace's 8-core machine (torsiz 0.1.0, before the commit that added
+`torsiz char`; /usr/bin/time -v):
+
+| # | run | ngspice runs | wall | CPU | largest memory | per table |
+|---|---|---|---|---|---|---|
+| 1 | `torsiz char --corners tt,ss,ff,sf,fs --l 1u -o build/tables_all` | 30 (15 per device) | 96 s | 548 s | 1.09 GB | 28.2 to 28.5 MB |
+| 2 | `torsiz char --corners tt --temps -40,27,85 --l 1u -o build/tables` (`make tables`) | 6 | 29 s | 87 s | | 28.2 to 28.5 MB |
+
+One run sweeps 30 devices (6 lengths x 5 widths) over 73 x 73 DC points at 8 VSB: 1.28 million
+device points in 16 to 18 s of one core. On CI's 2 cores `make tables` takes 6 runs, about 55 s.
+The largest memory came from holding every run's arrays in float64; they are float32 since.

@@ -13,7 +13,7 @@ with the piece of "torsiz: architecture", section 8, that will build it.
 | R3 | predictions at the 9 tt points, 15 x 9 in sizes.yaml | not built yet: piece 3 (`torsiz inverter`, issue "torsiz inverter: thresholds from the tables"). |
 | R4 | Q and T nets probed under a layout fault | cmp_tap08 labels Q and OUT on metal in its top cell; signoff/cmp.toml's lvs checks them as ports and its trip bench reads them on the extracted netlist. q4's top cell with Q1..Q15 and T1..T15: not built yet, piece 8. |
 | R5 | sweep from 0 V to VDD; every figure always printed | cmp_tap08's benches sweep VIN from 0 V to VDD at each supply (tests/test_render.py, test_benches_sweep_0_to_vdd_and_keep_no_temperature); crossings are interpolated and a missing crossing fails the run (tests/test_measure.py). q4's transfer and trips benches: not built yet, piece 5. |
-| R6 | table provenance, refusal of another table | not built yet: piece 2 (`torsiz char`, issue "torsiz char: device tables over corners and temperatures"). |
+| R6 | table provenance, refusal of another table | `torsiz char` writes the header (kit, model library and section, SHA-256 of cornerMOShv.lib, every file it includes and the OSDI files, corner, temperature, grid, tool version); tests/test_tables.py refuses a 27 C file for an 85 C request, another kit, corner, section, grid, model hash or tool version, a truncated file, and points past the grid; tests/test_char.py holds the three measured points at 5 % (cases just inside and just past) and compares four off-grid points with direct ngspice operating points. sizes.yaml's record of its tables: piece 4. |
 | R7 | fault patches reach the simulated netlist | not built yet: piece 10; the solver swap comes with piece 3. The Makefile already builds with the tree's own code (PYTHONPATH=src), so a patched copy builds with its patch. |
 | R8 | row 5 not following the Wn/Wp swap | not built yet: piece 3. |
 | R9 | benches within CI's 120 minutes on 2 cores | docs/budget.md records the seconds of `signoff run signoff/cmp.toml`; q4's benches: not built yet, pieces 5, 9 and 12. |
