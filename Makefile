@@ -14,16 +14,24 @@ PYTHON ?= python3
 TORSIZ ?= PYTHONPATH=src $(PYTHON) -m torsiz
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CMP_SIZES := tests/cases/cmp_tap08.yaml
 CMP := build/cmp_tap08
+CMP_SIZES := $(CMP)/sizes.yaml
+TABLES := build/tables/tt_m40C.npz build/tables/tt_27C.npz build/tables/tt_85C.npz
 TOOL := $(wildcard src/torsiz/*.py src/torsiz/layout/*.py src/torsiz/templates/*.j2 src/torsiz/kits/*.yaml)
 
 .PHONY: tables cmp designs test pytest signoff-cmp signoff-q4 clean
 
 # What the quantizer's sizing needs: tt at the three temperatures; tables are never committed.
 # torsiz char keeps a table whose header already matches the request.
+CHAR := $(TORSIZ) char --corners tt --temps -40,27,85 --l 1u -o build/tables > /dev/null
 tables:
-	$(TORSIZ) char --corners tt --temps -40,27,85 --l 1u -o build/tables > /dev/null
+	$(CHAR)
+$(TABLES) &:
+	$(CHAR)
+
+# cmp_tap08 is sized by the solver: trip 1.600 V (tap 8) with 2 uA, unit length 1 um.
+$(CMP_SIZES): $(TABLES) $(TOOL)
+	$(TORSIZ) inverter --vm 1.6 --ids 2u --l 1u --cell cmp_tap08 --tap 8 -o $@ > /dev/null
 
 cmp: build/gds/cmp_tap08_inv.gds build/gds/cmp_tap08.gds
 
@@ -48,7 +56,7 @@ build/gds/cmp_tap08.gds: $(CMP)/layout/cmp_tap08.tcl build/gds/cmp_tap08_inv.gds
 designs: $(CMP)/spice/cmp_tap08.spice $(CMP)/layout/cmp_tap08.tcl
 	rm -rf designs/cmp_tap08
 	mkdir -p designs/cmp_tap08
-	cp -r $(CMP)/spice $(CMP)/benches $(CMP)/layout designs/cmp_tap08/
+	cp -r $(CMP_SIZES) $(CMP)/spice $(CMP)/benches $(CMP)/layout designs/cmp_tap08/
 
 pytest: tables
 	$(PYTHON) -m pytest -q

@@ -3,7 +3,8 @@
     python3 docs/cmp_tap08_datasheet.py "RUN" > docs/cmp_tap08.md
 
 RUN names the run in the text (command, date, cores). Reads build/signoff/cmp: report.json (verdict,
-figures), spec/table.md (the rows) and spec/trip/*/post.log (the trips at every PVT point).
+figures), spec/table.md (the rows), spec/trip/*/post.log (the trips at every PVT point) and
+spec/predict/*/post.log (the trips against the predictions); and designs/cmp_tap08/sizes.yaml.
 A missing file or figure stops the script with an error, and nothing is printed.
 """
 
@@ -11,6 +12,8 @@ import json
 import re
 import sys
 from pathlib import Path
+
+import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "cmp"
@@ -28,12 +31,22 @@ def trips():
     return table
 
 
+def predictions():
+    rows = []
+    for vdd, temp in POINTS:
+        log = RUN / "spec" / "predict" / f"tt_temp_{temp}_vdd_{vdd}" / "post.log"
+        values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        rows.append((vdd, temp, float(values["q_trip_v"]), float(values["predicted_v"]), float(values["trip_error_lsb"])))
+    return rows
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: python3 docs/cmp_tap08_datasheet.py RUN")
     report = json.loads((RUN / "report.json").read_text())
     rows = (RUN / "spec" / "table.md").read_text().strip()
     table = trips()
+    q = yaml.safe_load((ROOT / "designs" / "cmp_tap08" / "sizes.yaml").read_text())["cells"]["cmp_tap08"]["quantizer"]
     out = [
         "# cmp_tap08: datasheet",
         "",
@@ -41,8 +54,9 @@ def main():
         f"Verdict of that run: {report['verdict']}. Figures hold on the netlist that Magic extracted from the layout.",
         "",
         "cmp_tap08 is the clocked comparator of tap 8 of q4: a clocked quantization inverter (VIN -> Q) and a",
-        "sharpener of the same sizes (Q -> OUT). Sizes: 9 nMOS and 3 pMOS of W 0.30 um, L 1 um, in series with a",
-        "footer nMOS (W 0.30 um, L 0.45 um, gate EVAL) and a header pMOS (W 0.30 um, L 0.40 um, gate EVALB).",
+        "sharpener of the same sizes (Q -> OUT), sized by `torsiz inverter --vm 1.6 --ids 2u --l 1u`:",
+        f"{q['n']['stack']} nMOS of W {q['n']['w_um']:.3f} um and {q['p']['stack']} pMOS of W {q['p']['w_um']:.3f} um, L {q['l_um']:g} um, in series with a",
+        f"footer nMOS (W {q['footer']['w_um']:.3f} um, L {q['footer']['l_um']:g} um, gate EVAL) and a header pMOS (W {q['header']['w_um']:.3f} um, L {q['header']['l_um']:g} um, gate EVALB).",
         "",
         "## Rows",
         "",
@@ -66,6 +80,12 @@ def main():
     out += ["", "| process | " + " | ".join(f"{vdd} V, {temp} C" for vdd, temp in POINTS) + " |", "|---|" + "---|" * len(POINTS)]
     for process in PROCESSES:
         out.append(f"| {process} | " + " | ".join(f"{table[process, v, t][1]:.2f}" for v, t in POINTS) + " |")
+    rows = predictions()
+    out += ["", "## Trip against the solver's prediction (tt)", "",
+            "Q trip of the extracted cell (predict bench) against `torsiz inverter`'s prediction in designs/cmp_tap08/sizes.yaml.",
+            "", "| VDD (V) | T (C) | Q trip (V) | predicted (V) | error (LSB) |", "|---|---|---|---|---|"]
+    out += [f"| {v} | {t} | {q:.5f} | {p:.5f} | {e:.3f} |" for v, t, q, p, e in rows]
+    out += ["", f"Worst: {max(r[4] for r in rows):.3f} LSB."]
     print("\n".join(out))
 
 

@@ -125,3 +125,48 @@ def test_garbled_off_file_fails(tmp_path, text, says):
 def test_usage_and_no_folder_exit_2(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main([]) == 2 and measure.main(["nope"]) == 2 and measure.main(["trip"]) == 2
+
+
+def sizes_with_predictions(tmp_path, cmp_sizes_text, points):
+    lines = ["    predictions:"] + [f"    - {{vdd_v: {v}, temp_c: {t}, vm_v: {vm}, trip_v: {vm}}}" for v, t, vm in points]
+    path = tmp_path / "sizes.yaml"
+    path.write_text(cmp_sizes_text + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("predicted_v, error_lsb", [(1.6 + 0.0625 * 0.25, 0.25), (1.6 - 0.0625 * 0.3, 0.3)])
+def test_predicted_error_in_lsb_both_senses(tmp_path, cmp_sizes_text, predicted_v, error_lsb):
+    vin = np.linspace(0, 3.3, 3301)
+    data = trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
+    sizes = sizes_with_predictions(tmp_path, cmp_sizes_text, [(3.3, 27, predicted_v), (3.0, 27, 1.0)])
+    figures = measure.predicted(data, sizes, "cmp_tap08", "tt", 3.3, 27.0)
+    assert figures["trip_error_lsb"] == pytest.approx(error_lsb, rel=1e-4)
+    assert figures["predicted_v"] == pytest.approx(predicted_v)
+
+
+@pytest.mark.parametrize("process, vdd, temp, says", [
+    ("tt", 3.6, 27.0, "no prediction for tt, 3.6 V, 27 C"),
+    ("ss", 3.3, 27.0, "no prediction for ss, 3.3 V, 27 C"),
+])
+def test_predicted_missing_point_fails(tmp_path, cmp_sizes_text, process, vdd, temp, says):
+    vin = np.linspace(0, 3.3, 3301)
+    data = trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
+    sizes = sizes_with_predictions(tmp_path, cmp_sizes_text, [(3.3, 27, 1.6)])
+    with pytest.raises(MeasureError, match=says):
+        measure.predicted(data, sizes, "cmp_tap08", process, vdd, temp)
+
+
+def test_predicted_post_exits_1_without_the_point(tmp_path, cmp_sizes_text, monkeypatch, capsys):
+    vin = np.linspace(0, 3.3, 3301)
+    trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
+    sizes = sizes_with_predictions(tmp_path, cmp_sizes_text, [(3.3, 27, 1.6)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 1
+    assert "no prediction for tt, 3 V, 27 C" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 1

@@ -5,8 +5,8 @@
 One ngspice run per (device, corner, temperature): at most 15 runs per device for 5 corners and
 3 temperatures. Each run holds one device of every (L, W) of the grid, all on one gate, drain and
 bulk, and sweeps VDS (inner) and VGS (outer) from 0 V to 3.6 V in 50 mV steps at each VSB of the
-grid. ID comes from a 0 V source in each drain, gm and gds from the PSP model's own operating
-point. Runs fan out over a local process pool (torsiz.jobs), one ngspice thread each, one run
+grid. ID comes from a 0 V source in each drain; gm, gds and vdss (the drain saturation voltage)
+from the PSP model's own operating point. Runs fan out over a local process pool (torsiz.jobs), one ngspice thread each, one run
 folder each. A table whose header already matches the request is kept.
 
 A new tt 27 C table is held against three points measured on this machine ("torsiz: architecture",
@@ -21,10 +21,11 @@ from . import jobs, kit as kits, ngspice, tables
 from .errors import InputError, NgspiceError
 
 W_UM = (0.3, 0.5, 1.0, 2.0, 5.0)
-L_DEFAULT_UM = {"n": (0.45, 0.6, 1.0, 2.0, 4.0, 10.0), "p": (0.4, 0.6, 1.0, 2.0, 4.0, 10.0)}
+L_DEFAULT_UM = {"n": (0.45, 1.0, 2.0, 4.0, 10.0), "p": (0.4, 1.0, 2.0, 4.0, 10.0)}
 STEP_V = 0.05
 V_MAX = 3.6
-VSB_V = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1)
+# To 2.7 V: the pMOS of a stack tripping at 1.1 V under a 3.6 V supply sees up to 2.5 V.
+VSB_V = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7)
 
 # Points measured on this machine (architecture, section 4): (kind, W, L, VGS, VDS, ID in A).
 CHECKS = (
@@ -75,7 +76,7 @@ def deck(kit, kind, corner, temp_c, grid_):
     probes = []
     for i, l_um, w_um in devices(kit, kind, grid_):
         lines += [f"Vm{i} d d{i} 0", f"Xm{i} d{i} g 0 b {dev.name} w={w_um:g}u l={l_um:g}u ng=1"]
-        probes += [f"i(vm{i})", f"@n.xm{i}.n{dev.name}[gm]", f"@n.xm{i}.n{dev.name}[gds]"]
+        probes += [f"i(vm{i})", *(f"@n.xm{i}.n{dev.name}[{figure}]" for figure in tables.FIGURES[1:])]
     stop, step = sign * V_MAX, sign * (grid_["vgs_v"][1] - grid_["vgs_v"][0])
     lines += [".control", "set filetype=binary", "save " + " ".join(probes)]
     for k, vsb in enumerate(grid_["vsb_v"]):
@@ -101,6 +102,8 @@ def read_raw(path):
         nvars, npoints = int(fields["No. Variables"]), int(fields["No. Points"])
         start = head.index("Variables:") + 1
         names = [head[start + i].split()[1].lower() for i in range(nvars)]
+        # ngspice names a device's voltage-like parameter v(@n.x[vdss]) in the file
+        names = [name[2:-1] if name.startswith("v(@") and name.endswith(")") else name for name in names]
     except (KeyError, ValueError, IndexError):
         raise NgspiceError(f"ngspice: {path} has a garbled header") from None
     offset = marker + len(b"Binary:\n")
@@ -127,7 +130,8 @@ def run_one(kit_name, kind, corner, temp_c, grid_, folder):
         raw.unlink()
         for i, _, _ in devices(kit, kind, grid_):
             li, wi = divmod(i, nw)
-            for figure, name in (("id", f"i(vm{i})"), ("gm", f"@n.xm{i}.n{dev.name}[gm]"), ("gds", f"@n.xm{i}.n{dev.name}[gds]")):
+            names = [("id", f"i(vm{i})")] + [(figure, f"@n.xm{i}.n{dev.name}[{figure}]") for figure in tables.FIGURES[1:]]
+            for figure, name in names:
                 if name not in vectors:
                     raise NgspiceError(f"ngspice: {raw} has no vector {name}")
                 values = vectors[name] * (sign if figure == "id" else 1)

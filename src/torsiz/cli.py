@@ -11,6 +11,35 @@ from . import __version__
 from .errors import InputError, MeasureError, NgspiceError
 
 
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _amps(text, what):
+    text = text.strip().lower().rstrip("a")
+    try:
+        return float(text[:-1]) * _SCALE[text[-1]] if text and text[-1] in _SCALE else float(text)
+    except ValueError:
+        raise InputError(f"{what} {text!r}: not a current such as 2u") from None
+
+
+def cmd_inverter(args):
+    import json
+    from . import inverter_cmd
+    ids = _amps(args.ids, "--ids")
+    l_um = _list(args.l, "--l", _length_um)
+    if len(l_um) != 1:
+        raise InputError(f"--l {args.l!r}: one unit length")
+    if args.o and not args.cell:
+        raise InputError("-o needs --cell, the name of the comparator cell")
+    if args.stack is not None and not 1 <= args.stack <= 20:
+        raise InputError(f"--stack {args.stack}: outside 1 to 20")
+    result, used = inverter_cmd.run(args.kit, args.tables, args.vm, ids, l_um[0], args.vdd, args.corner, args.temp, args.stack)
+    if args.o:
+        inverter_cmd.write_sizes(args.o, args, result, used)
+    print(json.dumps(result, indent=1) if args.json else inverter_cmd.report(result, args.corner))
+    return 0
+
+
 def cmd_render(args):
     from . import render
     for path in render.render(args.sizes, args.o):
@@ -84,8 +113,25 @@ def parser():
     one.add_argument("--w", default="", help="widths of the grid, e.g. 0.3u,1u (default 0.3,0.5,1,2,5 um)")
     one.add_argument("--vsb", default="", help="VSB of the grid in V, from 0 (default 0 to 2.1 in 0.3 V steps)")
     one.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one per core)")
-    one.add_argument("-o", metavar="DIR", default="tables", help="output folder (default: tables)")
+    one.add_argument("-o", metavar="DIR", default="build/tables", help="output folder (default: build/tables)")
     one.set_defaults(run=cmd_char)
+    one = sub.add_parser("inverter", help="size one clocked inverter from the tables",
+                         description="Solve the widths and stack counts of a clocked inverter whose DC trip is --vm with "
+                                     "--ids through it, and predict its trip at the 9 (VDD, T) points of tt.")
+    one.add_argument("--vm", type=float, required=True, help="trip point in V")
+    one.add_argument("--ids", required=True, help="current at the trip, e.g. 2u")
+    one.add_argument("--l", required=True, help="unit length of the stacked devices, e.g. 1u")
+    one.add_argument("--vdd", type=float, default=3.3, help="supply in V (default 3.3)")
+    one.add_argument("--corner", default="tt", help="process to size at (default tt)")
+    one.add_argument("--temp", type=float, default=27, help="temperature to size at, in C (default 27)")
+    one.add_argument("--stack", type=int, default=None, help="devices in series in each stack (default: the least that fits)")
+    one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
+    one.add_argument("--tables", default="build/tables", help="folder of torsiz char's tables (default build/tables)")
+    one.add_argument("--json", action="store_true", help="print the report as JSON")
+    one.add_argument("--cell", default=None, help="with -o: the comparator cell's name")
+    one.add_argument("--tap", type=int, default=0, help="with -o: the tap the comparator serves")
+    one.add_argument("-o", metavar="SIZES", default=None, help="also write a sizes file of one comparator (--cell)")
+    one.set_defaults(run=cmd_inverter)
     one = sub.add_parser("render", help="write cell netlists and bench decks from a sizes file",
                          description="Write DIR/spice/CELL.spice for every cell and DIR/benches/*.sp for every comparator.")
     one.add_argument("sizes", help="the sizes file (sizes.yaml form)")
@@ -99,8 +145,19 @@ def parser():
     return top
 
 
+def _join_lists(argv):
+    """`--temps -40,27,85`: argparse takes a value that starts with '-' for an option; join it."""
+    out, argv = [], list(argv)
+    while argv:
+        word = argv.pop(0)
+        if word in ("--temps", "--vsb") and argv and argv[0][:1] == "-":
+            word = f"{word}={argv.pop(0)}"
+        out.append(word)
+    return out
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    args = parser().parse_args(_join_lists(sys.argv[1:] if argv is None else argv))
     try:
         return args.run(args)
     except InputError as error:

@@ -8,6 +8,12 @@
     python3 -m torsiz.measure itrip [FILE]   reads itrip.dat and prints
         inv_trip_v      VIN where OUT crosses VIN
         i_trip_ua       supply current there, in uA: the current through the inverter at its trip
+    python3 -m torsiz.measure predicted SIZES CELL [FILE]
+                                             reads trip.dat and the sizes file, and prints
+        q_trip_v        VIN where Q crosses VIN
+        predicted_v     the solver's prediction of that trip for this supply and temperature (tt only;
+                        from SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP); a missing one fails
+        trip_error_lsb  |q_trip_v - predicted_v| in LSB of 62.5 mV
     python3 -m torsiz.measure off [FILE]     reads off.dat ("name = value" lines of i_vin0, i_vtap,
                                              i_vvdd: the current into each copy's supply source) and prints
         i_off_na        the largest supply current of the three, in nA
@@ -139,11 +145,51 @@ def off(path):
     return {"i_off_na": max(-values[name] for name in OFF_LEVELS) * 1e9}
 
 
+LSB_V = (2.1 - 1.1) / 16
+
+
+def predicted(path, sizes_path, cell_name, process, vdd_v, temp_c):
+    """The Q trip of trip.dat against the solver's prediction for (process, vdd_v, temp_c)."""
+    from . import sizes as sz
+    from .errors import InputError
+    try:
+        cell = sz.load(sizes_path)["cells"].get(cell_name)
+    except InputError as error:
+        raise MeasureError(str(error)) from None
+    if cell is None:
+        raise MeasureError(f"{sizes_path}: no cell {cell_name}")
+    item = sz.prediction(cell, vdd_v, temp_c) if process == "tt" else None
+    if item is None:
+        raise MeasureError(f"{sizes_path}: {cell_name} has no prediction for {process}, {vdd_v:g} V, {temp_c:g} C")
+    q_trip = trip(path)["q_trip_v"]
+    return {"q_trip_v": q_trip, "predicted_v": item["vm_v"], "trip_error_lsb": abs(q_trip - item["vm_v"]) / LSB_V}
+
+
+def _predicted_post(argv):
+    if len(argv) not in (2, 3):
+        raise MeasureError("predicted needs SIZES CELL [FILE]")
+    try:
+        process, vdd, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("predicted reads SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP; one is missing or not a number") from None
+    data = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "trip.dat"
+    return predicted(data, argv[0], argv[1], process, vdd, temp)
+
+
 POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat")}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["predicted"]:
+        try:
+            figures = _predicted_post(argv[1:])
+        except MeasureError as error:
+            print(f"torsiz.measure predicted: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6e}")
+        return 0
     if not argv or argv[0] not in POSTS or len(argv) > 2:
         print(f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE]", file=sys.stderr)
         return 2

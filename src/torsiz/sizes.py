@@ -106,7 +106,49 @@ def validate(data, source="sizes"):
             sharpener = _inverter(sharpener, f"{where}.sharpener", kit)
         out["cells"][name] = {"kind": kind, "tap": _need(cell, "tap", where, int), "target": tgt,
                               "quantizer": quantizer, "sharpener": sharpener}
+        if "solved" in cell:
+            out["cells"][name]["solved"] = _need(cell, "solved", where, dict)
+        if "predictions" in cell:
+            out["cells"][name]["predictions"] = _predictions(cell["predictions"], f"{where}.predictions")
+    tabs = data.get("tables", [])
+    if not isinstance(tabs, list) or not all(isinstance(t, dict) for t in tabs):
+        raise InputError(f"{source}: tables is not a list of mappings")
+    out["tables"] = tabs
     return out
+
+
+def _predictions(items, where):
+    """The solver's trips at (VDD, T): a list of {vdd_v, temp_c, vm_v, trip_v}."""
+    if not isinstance(items, list):
+        raise InputError(f"{where}: not a list")
+    out = []
+    for k, item in enumerate(items):
+        out.append({key: _need(item, key, f"{where}[{k}]", float) for key in ("vdd_v", "temp_c", "vm_v", "trip_v")})
+    return out
+
+
+def prediction(cell, vdd_v, temp_c):
+    """The prediction of cell at (vdd_v, temp_c), or None."""
+    for item in cell.get("predictions", []):
+        if abs(item["vdd_v"] - vdd_v) < 1e-6 and abs(item["temp_c"] - temp_c) < 1e-6:
+            return item
+    return None
+
+
+def _rounded(value, digits=6):
+    if isinstance(value, float):
+        return round(value, digits)
+    if isinstance(value, dict):
+        return {key: _rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, list):
+        return [_rounded(item, digits) for item in value]
+    return value
+
+
+def dump(data, comment=""):
+    """The text of a sizes file: fixed key order as given, floats to 6 decimals, a comment on top."""
+    head = "".join(f"# {line}\n" if line else "#\n" for line in comment.splitlines())
+    return head + yaml.safe_dump(_rounded(data), sort_keys=False, default_flow_style=None, width=120)
 
 
 def load(path):

@@ -1,13 +1,13 @@
 """Device tables: one file per (corner, temperature) holding both thick-oxide devices.
 
-A table is a NumPy .npz file. For each device kind k ("n", "p") it holds arrays k_id, k_gm, k_gds
-(float32, in A and S) of shape (L, W, VSB, VGS, VDS) over the grid in its header, and a header (JSON):
+A table is a NumPy .npz file. For each device kind k ("n", "p") it holds arrays k_id, k_gm, k_gds,
+k_vdss (float32, in A, S and V; vdss is the drain saturation voltage of the PSP model) of shape (L, W, VSB, VGS, VDS) over the grid in its header, and a header (JSON):
 kit, model library and section, SHA-256 of the model files, corner, temperature, grid and tool version.
 Voltages of the pMOS are magnitudes: VSG, VSD and VBS.
 
     load(path, request) returns a Table, or raises InputError with one line naming the field
     that differs and both values, a missing file, or a garbled one.
-    Table.point(kind, l, w, vgs, vds, vsb) interpolates ID, gm and gds: log-linear in each of
+    Table.point(kind, l, w, vgs, vds, vsb) interpolates ID, gm, gds and vdss: log-linear in each of
     log W, VSB, VGS and VDS, at an L of the grid. A point outside the grid raises InputError.
 """
 
@@ -25,7 +25,8 @@ from .errors import InputError
 
 FLOOR = 1e-18        # A or S: the least value kept in log form (a device that is off, or VDS = 0)
 KINDS = ("n", "p")
-FIGURES = ("id", "gm", "gds")
+FIGURES = ("id", "gm", "gds", "vdss")
+PER_VDS = ("id", "gm")   # interpolated as figure / VDS
 HEADER_FIELDS = ("kit", "model_lib", "section", "models_sha256", "corner", "temp_c", "grid", "tool_version")
 
 
@@ -132,20 +133,34 @@ class Table:
         self.path, self.header = Path(path), header
         grid = header["grid"]
         self.axes = {}
+        self.logs = {}
         self.interp = {}
         for kind in KINDS:
             lengths = grid[f"{kind}_l_um"]
             axes = (np.log(np.array(grid["w_um"])), np.array(grid["vsb_v"]), np.array(grid["vgs_v"]), np.array(grid["vds_v"]))
             self.axes[kind] = (lengths, axes)
+            vds = axes[3]
+            if vds[0] != 0 or len(vds) < 2:
+                raise InputError(f"table {path}: its VDS grid does not start at 0 V")
+            shape = (len(lengths), *(len(a) for a in axes))
+            raw = {}
             for figure in FIGURES:
-                data = np.log(np.maximum(arrays[f"{kind}_{figure}"].astype(np.float64), FLOOR))
-                shape = (len(lengths), *(len(a) for a in axes))
-                if data.shape != shape:
-                    raise InputError(f"table {path}: {kind}_{figure} has shape {data.shape}, its grid {shape}")
+                raw[figure] = arrays[f"{kind}_{figure}"].astype(np.float64)
+                if raw[figure].shape != shape:
+                    raise InputError(f"table {path}: {kind}_{figure} has shape {raw[figure].shape}, its grid {shape}")
+            for figure in FIGURES:
+                data = raw[figure].copy()
+                if figure in PER_VDS:
+                    # ID and gm vanish at VDS = 0, where log interpolation fails; ID / VDS and gm / VDS
+                    # do not. At VDS = 0, ID / VDS is gds there, and gm / VDS is taken from the first step.
+                    data[..., 1:] /= vds[1:]
+                    data[..., 0] = raw["gds"][..., 0] if figure == "id" else data[..., 1]
+                data = np.log(np.maximum(data, FLOOR))
+                self.logs[kind, figure] = data
                 self.interp[kind, figure] = [RegularGridInterpolator(axes, data[i], method="linear") for i in range(len(lengths))]
 
     def point(self, kind, l_um, w_um, vgs, vds, vsb=0.0):
-        """{"id", "gm", "gds"} at one point (scalars), or arrays for array arguments of one shape."""
+        """{"id", "gm", "gds", "vdss"} at one point (scalars), or arrays for array arguments of one shape."""
         lengths, axes = self.axes[kind]
         matches = [i for i, value in enumerate(lengths) if abs(value - l_um) < 1e-9]
         if not matches:
@@ -162,6 +177,8 @@ class Table:
                 raise InputError(f"table {self.path}: {name} {bad:g} of the {kind}MOS is outside the grid {lo:g} to {hi:g}")
         points = np.stack([np.clip(v, a[0], a[-1]) for v, a in zip(values, axes)], axis=-1)
         out = {figure: np.exp(self.interp[kind, figure][matches[0]](points)) for figure in FIGURES}
+        for figure in PER_VDS:
+            out[figure] = out[figure] * np.clip(values[3], 0, None)
         if np.ndim(values[0]) == 0:
             out = {key: float(np.ravel(value)[0]) for key, value in out.items()}
         return out

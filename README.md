@@ -21,10 +21,11 @@ and `signoff`, the sign-off command of this workplace. The IHP SG13G2 kit lies u
 runs, in order:
 1. `make tables`, then `python3 -m pytest -q`: the unit tests, and the tables against a direct
    ngspice operating point at four points off the grid.
-2. `make cmp`: renders and lays out cmp_tap08, the clocked comparator of tap 8, and builds
+2. `make cmp`: sizes, renders and lays out cmp_tap08, the clocked comparator of tap 8, and builds
    build/gds/cmp_tap08_inv.gds and build/gds/cmp_tap08.gds in Magic.
-3. `signoff run signoff/cmp.toml`: DRC, LVS, extraction and the cell's rows over 5 processes,
-   3 supplies and 3 temperatures. It must end in SIGNOFF PASS.
+3. `signoff run signoff/cmp.toml`: DRC, LVS, extraction, the cell's rows over 5 processes,
+   3 supplies and 3 temperatures, and the fault "Wn and Wp swapped in the solver's output".
+   It must end in SIGNOFF PASS.
 4. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against its specification. q4 is not built
    yet, so it must end in SIGNOFF OPEN, with every open item on signoff/pending.
 
@@ -50,6 +51,16 @@ whose header already matches the request is kept. A new tt 27 C table that misse
 measured points by more than 5 % is not written, and the command exits 1. `make tables` makes the
 tt tables at -40, 27 and 85 C in build/tables. `--step`, `--w` and `--vsb` make a smaller grid.
 
+    torsiz inverter --vm 1.60 --ids 2u --l 1u [--vdd 3.3] [--corner tt] [--temp 27] [--stack N] [--json]
+
+sizes one clocked inverter from the tables in build/tables: the width and stack count of the nMOS and
+pMOS (each a series stack of unit devices of length --l, with the footer and header clock switches in
+series) whose DC trip is --vm with --ids through it. It prints A0 (thesis equation 5.4), the input
+window where both output devices stay saturated (5.5), the output range there (5.3), and the trip
+predicted at the 9 (VDD, T) points of tt. It never calls ngspice. With `--cell NAME --tap K -o SIZES`
+it also writes a sizes file of one comparator. A request the kit cannot meet exits 2, naming the least
+current at that length and the least length for that current.
+
     torsiz render SIZES -o DIR
 
 writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.sp for every comparator.
@@ -62,11 +73,13 @@ writes build/mag/CELL.mag and build/gds/CELL.gds (`make cmp` runs them).
 Both exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
 the kit's model range), with one line naming the input and what is wrong, and leave no output file.
 
-The other commands of the plan (inverter, flash, verify, neuron) are not built yet; each stands on
+The other commands of the plan (flash, verify, neuron) are not built yet; each stands on
 signoff/pending.
 
 ## The cell cmp_tap08
 
-Sizes: tests/cases/cmp_tap08.yaml, taken from the study "Sizing of cmp_tap08" (docs/studies), not written by a torsiz command.
-Rendered views: designs/cmp_tap08 (spice, benches, layout), made by `make designs` and held equal to a
-fresh build by signoff's rebuilt check. The datasheet is docs/cmp_tap08.md.
+Sizes: `torsiz inverter --vm 1.6 --ids 2u --l 1u --cell cmp_tap08 --tap 8` (the Makefile). The sizes
+file and rendered views are committed in designs/cmp_tap08 (sizes.yaml, spice, benches, layout), made
+by `make designs` and held equal to a fresh build by signoff's rebuilt check. The datasheet is
+docs/cmp_tap08.md. tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08", stays
+as the unit tests' input.

@@ -12,8 +12,12 @@ Runs of 2026-12-23 at commit d896de4, on this workplace's 8-core machine.
 | 1 | `signoff run signoff/cmp.toml` | 8 (default) | 31 s | drc 7, spec 30 |
 | 2 | `signoff run signoff/cmp.toml -j 2` | 2 | 100 s | drc 16, spec 99, lvs 1, pex 1 |
 | 3 | `bash .ci/run` on a clean clone, empty HOME | 8 | 41 s | pytest 2.6 s, drc 6, spec 28 |
+| 4 | `signoff run signoff/cmp.toml -j 2`, with the predict bench and the solver_swap fault (tree of the commit "torsiz inverter: thresholds from the tables") | 2 | 181 s | drc 15, spec 134, faults 47 |
 
-Runs per sign-off: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1.
+Runs per sign-off since run 4: trip 45, predict 9, itrip 1, off 1, and the fault's rebuild (make -B
+cmp) with its 9 predict runs.
+
+Runs per sign-off of runs 1 to 3: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1.
 
 ## Seconds per run and per point
 

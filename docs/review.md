@@ -10,12 +10,12 @@ with the piece of "torsiz: architecture", section 8, that will build it.
 |---|---|---|
 | R1 | evaluate window t_eval = 0.6 us, not the whole period | not built yet: piece 7 (sequencer and its delay benches at ss 3.0 V 85 C and ff 3.6 V -40 C) and piece 9 (conversion bench, rows 3 and 4). cmp_tap08 has the clock switches the window needs: its off bench (signoff/cmp.toml, row off_current) holds the supply current with EVAL low at 1 nA or less at ff, 3.6 V, 85 C. |
 | R2 | clocked decision against the static code | not built yet: piece 9 (conversion.decision_errors) and piece 3 (the solver's settling check within t_eval). |
-| R3 | predictions at the 9 tt points, 15 x 9 in sizes.yaml | not built yet: piece 3 (`torsiz inverter`, issue "torsiz inverter: thresholds from the tables"). |
+| R3 | predictions at the 9 tt points, 15 x 9 in sizes.yaml | `torsiz inverter` predicts the trip at the 9 tt points and writes them into the sizes file (designs/cmp_tap08/sizes.yaml); signoff/cmp.toml's row trip_prediction holds the extracted cell's Q trip within 0.25 LSB of the prediction for each point's supply and temperature, and its post fails where the prediction is missing (tests/test_measure.py). The 15 x 9 of q4: piece 4 (torsiz flash). |
 | R4 | Q and T nets probed under a layout fault | cmp_tap08 labels Q and OUT on metal in its top cell; signoff/cmp.toml's lvs checks them as ports and its trip bench reads them on the extracted netlist. q4's top cell with Q1..Q15 and T1..T15: not built yet, piece 8. |
 | R5 | sweep from 0 V to VDD; every figure always printed | cmp_tap08's benches sweep VIN from 0 V to VDD at each supply (tests/test_render.py, test_benches_sweep_0_to_vdd_and_keep_no_temperature); crossings are interpolated and a missing crossing fails the run (tests/test_measure.py). q4's transfer and trips benches: not built yet, piece 5. |
 | R6 | table provenance, refusal of another table | `torsiz char` writes the header (kit, model library and section, SHA-256 of cornerMOShv.lib, every file it includes and the OSDI files, corner, temperature, grid, tool version); tests/test_tables.py refuses a 27 C file for an 85 C request, another kit, corner, section, grid, model hash or tool version, a truncated file, and points past the grid; tests/test_char.py holds the three measured points at 5 % (cases just inside and just past) and compares four off-grid points with direct ngspice operating points. sizes.yaml's record of its tables: piece 4. |
-| R7 | fault patches reach the simulated netlist | not built yet: piece 10; the solver swap comes with piece 3. The Makefile already builds with the tree's own code (PYTHONPATH=src), so a patched copy builds with its patch. |
-| R8 | row 5 not following the Wn/Wp swap | not built yet: piece 3. |
+| R7 | fault patches reach the simulated netlist | The solver swap patches solve.py, the file where the bug would live; its build `make -B cmp` re-sizes, renders, lays out and rebuilds the GDS with the tree's own code (PYTHONPATH=src), and signoff/cmp.toml reads schematics and sizes from that build. The other three faults: piece 10. |
+| R8 | row 5 not following the Wn/Wp swap | The predictions are computed inside the solver at the final sizes, before the output stage (torsiz.solve.quantizer_sizes), and nothing downstream recomputes them. signoff/cmp.toml's [[fault]] tests/faults/solver_swap.patch swaps Wn and Wp (width and stack count) in that output stage and rebuilds with make -B; spec:trip_prediction fails (signoff faults check). tests/test_solve.py applies the same patch to a copy and finds the trip of the swapped sizes at least 1 LSB from the written predictions. |
 | R9 | benches within CI's 120 minutes on 2 cores | docs/budget.md records the seconds of `signoff run signoff/cmp.toml`; q4's benches: not built yet, pieces 5, 9 and 12. |
 | R10 | pieces of about three hours | the order of architecture section 8; piece 1 is the issue "The clocked comparator slice for one tap". |
 
