@@ -37,14 +37,14 @@ alone, one thread, on the same machine:
 
 ## torsiz char
 
-Run of 2026-12-23 on this workplace's 8-core machine (torsiz 0.1.0, before the commit that added
-`torsiz char`; /usr/bin/time -v):
+Runs of 2026-12-23 on this workplace's 8-core machine (torsiz 0.1.0; /usr/bin/time -v), with the grid
+of the commit "torsiz inverter: thresholds from the tables": L 5 defaults (and the lengths asked for),
+W 5, VSB 10 (0 to 2.7 V), VGS and VDS 73 each; ID, gm, gds and vdss.
 
 | # | run | ngspice runs | wall | CPU | largest memory | per table |
 |---|---|---|---|---|---|---|
-| 1 | `torsiz char --corners tt,ss,ff,sf,fs --l 1u -o build/tables_all` | 30 (15 per device) | 96 s | 548 s | 1.09 GB | 28.2 to 28.5 MB |
-| 2 | `torsiz char --corners tt --temps -40,27,85 --l 1u -o build/tables` (`make tables`) | 6 | 29 s | 87 s | | 28.2 to 28.5 MB |
+| 1 | `torsiz char --corners tt,ss,ff,sf,fs --l 1u -o build/tables_all` | 30 (15 per device) | 109 s | 641 s | 0.81 GB | 34.8 to 36.3 MB |
+| 2 | `make tables` (tt at -40, 27, 85 C) | 6 | 34 s | 132 s | | 35.3 to 36.1 MB |
 
-One run sweeps 30 devices (6 lengths x 5 widths) over 73 x 73 DC points at 8 VSB: 1.28 million
-device points in 16 to 18 s of one core. On CI's 2 cores `make tables` takes 6 runs, about 55 s.
-The largest memory came from holding every run's arrays in float64; they are float32 since.
+One run sweeps 25 devices (5 lengths x 5 widths) over 73 x 73 DC points at 10 VSB: 1.33 million
+device points in about 21 s of one core. On CI's 2 cores `make tables` takes 6 runs, about 65 s.
