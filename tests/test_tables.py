@@ -21,6 +21,7 @@ def test_small_table_answers_its_own_request():
     table = tables.load(SMALL / "tt_27C.npz", own_request(SMALL / "tt_27C.npz"))
     got = table.point("n", 1.0, 0.3, 1.5, 1.5, 0.0)
     assert got["id"] > 0 and got["gm"] > 0 and got["gds"] > 0
+    assert got["gm_id"] == pytest.approx(got["gm"] / got["id"]) and got["id_w"] == pytest.approx(got["id"] / 0.3)
 
 
 def test_85c_request_answered_with_27c_file_is_refused(tmp_path):

@@ -160,7 +160,8 @@ class Table:
                 self.interp[kind, figure] = [RegularGridInterpolator(axes, data[i], method="linear") for i in range(len(lengths))]
 
     def point(self, kind, l_um, w_um, vgs, vds, vsb=0.0):
-        """{"id", "gm", "gds", "vdss"} at one point (scalars), or arrays for array arguments of one shape."""
+        """{"id", "gm", "gds", "vdss", "gm_id", "id_w"} at one point (scalars), or arrays for array
+        arguments of one shape. gm_id is gm / ID in 1/V, id_w is ID / W in A/um."""
         lengths, axes = self.axes[kind]
         matches = [i for i, value in enumerate(lengths) if abs(value - l_um) < 1e-9]
         if not matches:
@@ -179,6 +180,10 @@ class Table:
         out = {figure: np.exp(self.interp[kind, figure][matches[0]](points)) for figure in FIGURES}
         for figure in PER_VDS:
             out[figure] = out[figure] * np.clip(values[3], 0, None)
+        # gm/ID and the current density ID/W, from the interpolated ID and gm.
+        with np.errstate(divide="ignore", invalid="ignore"):
+            out["gm_id"] = np.where(out["id"] > 0, out["gm"] / np.where(out["id"] > 0, out["id"], 1), 0.0)
+        out["id_w"] = out["id"] / np.exp(values[0])
         if np.ndim(values[0]) == 0:
             out = {key: float(np.ravel(value)[0]) for key, value in out.items()}
         return out
