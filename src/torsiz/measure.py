@@ -179,30 +179,28 @@ def _predicted_post(argv):
 POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat")}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def _figures(argv):
+    """The figures of the post named by argv[0]. Usage errors raise SystemExit(2), measures MeasureError."""
     if argv[:1] == ["predicted"]:
-        try:
-            figures = _predicted_post(argv[1:])
-        except MeasureError as error:
-            print(f"torsiz.measure predicted: {error}", file=sys.stderr)
-            return 1
-        for name, value in figures.items():
-            print(f"{name} = {value:.6e}")
-        return 0
+        return _predicted_post(argv[1:])
     if not argv or argv[0] not in POSTS or len(argv) > 2:
-        print(f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE]", file=sys.stderr)
-        return 2
+        print(f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | predicted SIZES CELL [FILE]", file=sys.stderr)
+        raise SystemExit(2)
     function, default = POSTS[argv[0]]
     if len(argv) == 2:
-        path = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / default
-    else:
-        print(f"torsiz.measure {argv[0]}: give FILE, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
+        return function(Path(argv[1]))
+    if os.environ.get("SIGNOFF_DIR"):
+        return function(Path(os.environ["SIGNOFF_DIR"]) / default)
+    print(f"torsiz.measure {argv[0]}: give FILE, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
+    raise SystemExit(2)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        figures = function(path)
+        figures = _figures(argv)
+    except SystemExit as stop:
+        return stop.code
     except MeasureError as error:
         print(f"torsiz.measure {argv[0]}: {error}", file=sys.stderr)
         return 1
