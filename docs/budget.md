@@ -48,3 +48,14 @@ W 5, VSB 10 (0 to 2.7 V), VGS and VDS 73 each; ID, gm, gds and vdss.
 
 One run sweeps 25 devices (5 lengths x 5 widths) over 73 x 73 DC points at 10 VSB: 1.33 million
 device points in about 21 s of one core. On CI's 2 cores `make tables` takes 6 runs, about 65 s.
+
+## Transients of one comparator
+
+The study "Hold and clocked trip of cmp_tap08" (run of 2026-12-23, 129 ngspice runs, 3 at a time on
+the 8-core machine, 91 s in all):
+
+| # | run | seconds |
+|---|---|---|
+| 1 | one transient of 20.8 us (two conversions), 5 ns step ceiling, Gear, reltol 1e-4, schematic of cmp_tap08 | 1.2 (1.09 to 1.86) |
+| 2 | the same at a 1 ns step ceiling | 5.3 |
+| 3 | one DC sweep, VIN 0 V to VDD in 0.1 mV steps | 8.6 |

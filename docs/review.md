@@ -21,9 +21,22 @@ with the piece of "torsiz: architecture", section 8, that will build it.
 
 ## Cases from a second review of the plan
 
-Both cases were read against the plan; nothing was simulated, since the conversion bench is not built.
-Both hold for the plan as written. The rule of each now stands in the description of the conversion
-bench below, and the case stands on signoff/pending under q4:spec:*.
+Both cases were read against the plan. The conversion bench is not built, so neither was run on q4.
+The shortest simulation that bears on them was run on one block, cmp_tap08 (schematic, no latch), at
+5 PVT points: the study "Hold and clocked trip of cmp_tap08". Both cases hold for the plan as written.
+The rule of each now stands in the description of the conversion bench below, and the case stands on
+signoff/pending under q4:spec:*.
+
+What the study found on cmp_tap08 (schematic; its section 6 lists what it leaves out):
+1. S1's premise holds: with EVAL low for 19.4 us, Q keeps its last decision. Leakage moves it by
+   5.7 mV at most (tt 3.3 V 27 C and ff 3.6 V 85 C); a move of VIN couples into the floating Q by up to
+   0.30 V at the start of the next conversion, towards the same rail. Each conversion therefore starts
+   from the previous level's decision.
+2. The clocked trip lies +0.027 to +0.098 LSB from the DC trip for a falling Q and -0.012 to
+   -0.059 LSB for a rising Q (tt 3.3 V 27 C, ss 3.0 V -40 C, ss 3.0 V 85 C, ff 3.6 V -40 C;
+   t_eval 0.6 us). All 16 decisions at +/-0.25 LSB are right. So for this cell the untested direction
+   of S1 matters only within 0.1 LSB of a trip, and rule 2 below passes with 0.15 LSB to spare; S2's
+   point about the plan stands (code centres would pass a comparator whose trip is 0.3 LSB off).
 
 | case | subject | status |
 |---|---|---|
@@ -39,3 +52,5 @@ bench below, and the case stands on signoff/pending under q4:spec:*.
 3. The 15 static transition levels follow, for the supply current (row 3) and the proof row.
 4. docs/budget.md gets the conversion count that these levels make (16 x 2 + 30 + 15 = 77 a PVT point)
    against the 31 of the plan, before the bench is run in CI.
+5. The transient uses Gear integration with reltol 1e-4: in the study above, the trapezoidal rule, and
+   Gear at the default reltol, stopped with "timestep too small" at the footer node when EVAL rises.
