@@ -14,7 +14,7 @@ Runs of 2026-12-23 at commit d896de4, on this workplace's 8-core machine.
 | 3 | `bash .ci/run` on a clean clone, empty HOME | 8 | 41 s | pytest 2.6 s, drc 6, spec 28 |
 | 4 | `signoff run signoff/cmp.toml -j 2`, with the predict bench and the solver_swap fault (tree of the commit "torsiz inverter: thresholds from the tables") | 2 | 181 s | drc 15, spec 134, faults 47 |
 
-| 5 | `bash .ci/run` on a clean clone, empty HOME, held to 2 cores with `taskset -c 0,1` (tree of the commit "Sizing study: name the run's date") | 2 | 252 s in all | make tables and pytest 50 s, drc 14, spec 92, faults 34 |
+| 5 | `bash .ci/run` on a clean clone, empty HOME, held to 2 cores with `taskset -c 0,1` (tree of the commit "Sizing study: name the run's date") | 2 | 252 s in all | pytest 50 s (after make tables), drc 14, spec 92, faults 34 |
 
 Runs per sign-off since run 4: trip 45, predict 9, itrip 1, off 1, and the fault's rebuild (make -B
 cmp) with its 9 predict runs.
