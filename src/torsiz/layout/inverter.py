@@ -181,6 +181,15 @@ def _switch_gap(length):
     return -(-need // GRID) * GRID
 
 
+def _stack_gates(d, prefix, fet, gates, xs, w, xsp):
+    """The VIN gates of one strip: the device across the strip, an end cap on the left, poly to the spine."""
+    for i, (g0, g1) in enumerate(gates, 1):
+        d.comment(f"gate {prefix}{i} (VIN)")
+        d.paint(fet, xs, g0, xs + w, g1)
+        d.paint("poly", xs - ENDCAP, g0, xs, g1)
+        d.paint("poly", xs + w, g0, xsp, g1)
+
+
 def geometry(inv):
     """Draw the inverter; return (drawing, facts) with facts in nm: width, height, pin centres."""
     s = sizes_nm(inv)
@@ -252,11 +261,7 @@ def geometry(inv):
     y_ev = -(-(footer[0] + footer[1]) // (2 * GRID)) * GRID   # rounded up: away from the VSS rail
     d.paint("pc", x_ev - CONT // 2, y_ev - CONT // 2, x_ev + CONT // 2, y_ev + CONT // 2)
     d.paint("metal1", *_half_pad(x_ev, y_ev))
-    for i, (g0, g1) in enumerate(ngates, 1):
-        d.comment(f"gate MN{i} (VIN)")
-        d.paint("hvnfet", xs, g0, xs + wn, g1)
-        d.paint("poly", xs - ENDCAP, g0, xs, g1)
-        d.paint("poly", xs + wn, g0, xsp, g1)
+    _stack_gates(d, "MN", "hvnfet", ngates, xs, wn, xsp)
 
     # --- pMOS strip ---
     d.comment(f"pMOS strip: {ps} x sg13_hv_pmos w={wp / 1000:g} l={s['lp'] / 1000:g} + header, one active strip")
@@ -264,11 +269,7 @@ def geometry(inv):
     d.paint("hvpdc", xs + ACT_ENC, pout_c[0], xs + wp - ACT_ENC, pout_c[1])
     d.paint("hvpdc", xs + ACT_ENC, vdd_c[0], xs + wp - ACT_ENC, vdd_c[1])
     d.paint("metal1", xs + ACT_ENC, pout_c[0] - M1_END, xs + wp - ACT_ENC, pout_c[1] + M1_END)  # M1.c1
-    for i, (g0, g1) in enumerate(pgates, 1):
-        d.comment(f"gate MP{i} (VIN)")
-        d.paint("hvpfet", xs, g0, xs + wp, g1)
-        d.paint("poly", xs - ENDCAP, g0, xs, g1)
-        d.paint("poly", xs + wp, g0, xsp, g1)
+    _stack_gates(d, "MP", "hvpfet", pgates, xs, wp, xsp)
     d.comment(f"gate MH (EVALB) l={s['lh'] / 1000:g}")
     d.paint("hvpfet", xs, header[0], xs + wp, header[1])
     d.paint("poly", xs - ENDCAP, header[0], xs, header[1])
