@@ -13,16 +13,13 @@ Runs of 2026-12-23 at commit d896de4, on this workplace's 8-core machine.
 | 2 | `signoff run signoff/cmp.toml -j 2` | 2 | 100 s | drc 16, spec 99, lvs 1, pex 1 |
 | 3 | `bash .ci/run` on a clean clone, empty HOME | 8 | 41 s | pytest 2.6 s, drc 6, spec 28 |
 | 4 | `signoff run signoff/cmp.toml -j 2`, with the predict bench and the solver_swap fault (tree of the commit "torsiz inverter: thresholds from the tables") | 2 | 181 s | drc 15, spec 134, faults 47 |
-
 | 5 | `bash .ci/run` on a clean clone, empty HOME, held to 2 cores with `taskset -c 0,1` (tree of the commit "Sizing study: name the run's date") | 2 | 252 s in all | pytest 50 s (after make tables), drc 14, spec 92, faults 34 |
-
 | 6 | `signoff run signoff/cmp.toml -j 2`, with the stretch row trip_sigma (40 mismatch samples; tree of the commit "cmp: stretch row trip_sigma") | 2 | 172 s | drc 8, spec 138, faults 33 |
 
-Runs per sign-off since run 6: trip 45 and 40 mismatch samples, predict 9, itrip 1, off 1, and the
-fault's rebuild with its 9 predict runs. Before run 6: trip 45, predict 9, itrip 1, off 1, and the fault's rebuild (make -B
-cmp) with its 9 predict runs.
-
-Runs per sign-off of runs 1 to 3: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1.
+Runs per sign-off:
+1. runs 1 to 3: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1;
+2. runs 4 and 5: as 1, and predict 9 and the fault's rebuild (make -B cmp) with its 9 predict runs;
+3. run 6 on: as 2, and 40 mismatch samples of trip.
 
 ## Seconds per run and per point
 
