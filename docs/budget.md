@@ -5,7 +5,7 @@ budgets are in "torsiz: architecture", section 7. CI has 120 minutes on 2 cores.
 
 ## signoff run signoff/cmp.toml
 
-Runs of 2026-12-23 at commit d896de4, on this workplace's 8-core machine.
+Runs of 2026-12-23 on this workplace's 8-core machine: runs 1 to 3 at commit d896de4, the others on the tree each names.
 
 | # | run | cores (-j) | wall | group seconds printed by signoff |
 |---|---|---|---|---|
