@@ -1,7 +1,6 @@
 """torsiz inverter: the solver's limits, its inputs, the Wn/Wp swap, and second simulations of A0
 and the window (equations 5.4 and 5.5) in ngspice."""
 
-import math
 import shutil
 import subprocess
 import sys
@@ -9,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from torsiz import char, inverter_cmd, kit as kits, ngspice, render, sizes as sz, solve, tables
+from torsiz import char, inverter_cmd, kit as kits, ngspice, render, sizes as sz, solve
 from torsiz.errors import InputError
 from conftest import ROOT
 
