@@ -1,6 +1,6 @@
 """torsiz char: DC tables of the thick-oxide devices, one file per (corner, temperature).
 
-    torsiz char --corners tt,ss,ff,sf,fs [--temps -40,27,85] [--l 1u,2u] [-o tables]
+    torsiz char --corners tt,ss,ff,sf,fs [--temps -40,27,85] [--l 1u,2u] [-o build/tables]
 
 One ngspice run per (device, corner, temperature): at most 15 runs per device for 5 corners and
 3 temperatures. Each run holds one device of every (L, W) of the grid, all on one gate, drain and
@@ -114,7 +114,7 @@ def read_raw(path):
 
 
 def run_one(kit_name, kind, corner, temp_c, grid_, folder):
-    """One ngspice run -> {"id", "gm", "gds"} arrays of shape (L, W, VSB, VGS, VDS). A pure function of its arguments."""
+    """One ngspice run -> {"id", "gm", "gds", "vdss"} arrays of shape (L, W, VSB, VGS, VDS). A pure function of its arguments."""
     kit = kits.load(kit_name)
     folder = Path(folder)
     ngspice.run(deck(kit, kind, corner, temp_c, grid_), folder, kit, figures=["char_done"], timeout_s=1800)

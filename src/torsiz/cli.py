@@ -111,7 +111,7 @@ def parser():
     one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
     one.add_argument("--step", type=float, default=0.05, help="VGS and VDS step in V (default 0.05)")
     one.add_argument("--w", default="", help="widths of the grid, e.g. 0.3u,1u (default 0.3,0.5,1,2,5 um)")
-    one.add_argument("--vsb", default="", help="VSB of the grid in V, from 0 (default 0 to 2.1 in 0.3 V steps)")
+    one.add_argument("--vsb", default="", help="VSB of the grid in V, from 0 (default 0 to 2.7 in 0.3 V steps)")
     one.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: one per core)")
     one.add_argument("-o", metavar="DIR", default="build/tables", help="output folder (default: build/tables)")
     one.set_defaults(run=cmd_char)

@@ -21,6 +21,7 @@ def run_all(function, jobs, labels, workers=None, executor=None, stream=sys.stde
     if own:
         executor = concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(workers or cores(), len(jobs) or 1)))
     results = [None] * len(jobs)
+    futures = {}
     try:
         futures = {executor.submit(function, *job): index for index, job in enumerate(jobs)}
         done = 0

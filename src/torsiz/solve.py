@@ -9,8 +9,12 @@ VDD for the pMOS), so a pMOS at VSG, VSD, VBS is read from the table as a device
 For a trial current, the inner nodes are solved from the rail up (equal current, VSB = the source's
 voltage); the branch carries that current when its last device needs just the voltage left.
 
-    solve_inverter(tables, vm, ids, l_um, vdd) -> Design      sizes, then predictions
-    branch_current(...), trip(...), gain(...), window(...)    the pieces
+    design_inverter(tabs, kit, vm, ids, l_um, vdd, temp)   sizes, then predictions (a mapping)
+    quantizer_sizes(result)                                 the output stage, in the sizes.yaml form
+    solve_branch, BranchModel.current, Inverter.vm, .gain, .window    the pieces
+
+Slice reads a table at one L and W with the same multilinear interpolation as tables.Table.point,
+written out for one device so that the inner loops stay in plain floats.
 
 The thesis's equations ("High-Speed Low-Voltage CMOS Flash ADC ...", section 5.2): A0 = (gm1 + gm2) /
 (gds1 + gds2) (5.4), here with the branch's transconductance dI/dVIN and output conductance dI/dVOUT;
@@ -267,15 +271,20 @@ PREDICTION_POINTS = tuple((vdd, temp) for vdd in (3.0, 3.3, 3.6) for temp in (-4
 def design_inverter(tabs, kit, vm, ids, l_um, vdd, temp, stack=None):
     """Size one clocked inverter and predict its trip at the 9 (VDD, T) points of tt.
 
-    tabs: {temp: Table} of the corner to size at (at least `temp`) and of tt at -40, 27 and 85 C, as
-    {("tt", -40): Table, ...}. Returns a mapping of plain numbers; nothing downstream recomputes them."""
+    tabs: {"size": the table of the corner and temperature to size at, ("tt", -40), ("tt", 27),
+    ("tt", 85): the tt tables}. Widths stay within the kit's least width and the table's greatest.
+    Returns a mapping of plain numbers; nothing downstream recomputes them."""
     if not 0 < vm < vdd:
         raise InputError(f"--vm {vm:g} V is outside the supply 0 to {vdd:g} V")
     table = tabs["size"]
     l_n, l_p = kit.device("n").l_um[0], kit.device("p").l_um[0]
-    wn, nn = solve_branch(table, "n", vm, vdd, vm, ids, l_um, l_n, stack)
-    wp, np_ = solve_branch(table, "p", vdd - vm, vdd, vdd - vm, ids, l_um, l_p, stack)
-    wn, wp = max(snap(wn), 0.3), max(snap(wp), 0.3)
+
+    def widths(kind):
+        return kit.device(kind).w_um[0], min(kit.device(kind).w_um[1], math.exp(table.axes[kind][1][0][-1]))
+
+    wn, nn = solve_branch(table, "n", vm, vdd, vm, ids, l_um, l_n, stack, widths("n"))
+    wp, np_ = solve_branch(table, "p", vdd - vm, vdd, vdd - vm, ids, l_um, l_p, stack, widths("p"))
+    wn, wp = max(snap(wn), widths("n")[0]), max(snap(wp), widths("p")[0])
     n, p = Branch("n", wn, nn, l_um, l_n), Branch("p", wp, np_, l_um, l_p)
     inv = Inverter(table, n, p, vdd)
     vm_s = inv.vm()

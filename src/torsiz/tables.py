@@ -8,7 +8,8 @@ Voltages of the pMOS are magnitudes: VSG, VSD and VBS.
     load(path, request) returns a Table, or raises InputError with one line naming the field
     that differs and both values, a missing file, or a garbled one.
     Table.point(kind, l, w, vgs, vds, vsb) interpolates ID, gm, gds and vdss: log-linear in each of
-    log W, VSB, VGS and VDS, at an L of the grid. A point outside the grid raises InputError.
+    log W, VSB, VGS and VDS, at an L of the grid; ID and gm as ID / VDS and gm / VDS, which stay
+    finite where ID and gm vanish at VDS = 0. A point outside the grid raises InputError.
 """
 
 import hashlib

@@ -7,7 +7,7 @@ once against a second simulation. Figures of cmp_tap08 (`torsiz inverter --vm 1.
 | # | figure | solver | ngspice | limit | where held | run |
 |---|---|---|---|---|---|---|
 | 1 | trip at the 9 tt points (row trip_prediction) | 1.44179 to 1.75383 V | 1.44166 to 1.75534 V, extracted | 0.25 LSB; worst 0.024 LSB (tt, 3.6 V, 85 C) | signoff/cmp.toml | `signoff run signoff/cmp.toml -j 2` (datasheet of cmp_tap08) |
-| 2 | A0 (equation 5.4) at tt, 3.3 V, 27 C | 223.4 | 214.0 (-dVOUT/dVIN at the trip, schematic) | 10 % | tests/test_solve.py, test_a0_against_ngspice | `python3 -m pytest tests/test_solve.py` |
+| 2 | A0 (equation 5.4) at tt, 3.3 V, 27 C | 223.4 | 214.0 (-dVOUT/dVIN at the trip, schematic) | 10 % | tests/test_solve.py, test_a0_against_ngspice | the sweep of that test's fixture, run once on its own to print the figures; pytest holds them to the limit and prints none |
 | 3 | input window (equation 5.5), lower edge | 1.5937 V | 1.5943 V (output pMOS vsat = 0) | 10 mV | tests/test_solve.py, test_window_against_ngspice | same |
 | 4 | input window, upper edge | 1.6087 V | 1.6093 V (output nMOS vsat = 0) | 10 mV | same | same |
 | 5 | current at the trip, tt, 3.3 V, 27 C (row i_trip) | 2.005 uA | 2.002 uA, extracted | 2 uA +/- 20 % | signoff/cmp.toml | as row 1 |
