@@ -30,6 +30,10 @@ BAD = {
     "garbled YAML": ("cells: {cmp_tap08: [\n", "not valid YAML"),
     "kit nokit": ("kit: nokit", "kit 'nokit': no such kit"),
     "width below the minimum": ("n: {w_um: 0.25, stack: 9}", "width 0.25 um is outside sg13_hv_nmos's range 0.3 to 10 um"),
+    "supply above the rated range": ("target: {vm_v: 1.6, ids_ua: 2.0, corner: tt, vdd_v: 3.61, temp_c: 27}",
+                                     "target.vdd_v: 3.61 V is outside the rated supply 3.0 to 3.6 V of ihp-sg13g2"),
+    "temperature below the models' range": ("target: {vm_v: 1.6, ids_ua: 2.0, corner: tt, vdd_v: 3.3, temp_c: -40.5}",
+                                            "target.temp_c: -40.5 C is outside the models' range -40 to 125 C"),
 }
 
 
@@ -44,6 +48,9 @@ def test_bad_input_exits_2(command, case, tmp_path, cmp_sizes_text):
             text = cmp_sizes_text.replace("kit: ihp-sg13g2", change)
         elif change.startswith("n:"):
             text = cmp_sizes_text.replace("n: {w_um: 0.30, stack: 9}", change)
+        elif change.startswith("target:"):
+            text = cmp_sizes_text.replace("target: {vm_v: 1.6, ids_ua: 2.0, corner: tt, vdd_v: 3.3, temp_c: 27}", change)
+            assert text != cmp_sizes_text
         else:
             text = change
         path.write_text(text)

@@ -33,6 +33,10 @@ def test_cmp_tap08_loads(cmp_sizes_text, tmp_path):
     ("stack: 9", "stack: 9.5", "is not a whole number"),
     ("kit: ihp-sg13g2", "kit: nokit", "kit 'nokit': no such kit"),
     ("vm_v: 1.6", "vm_v: 3.4", "outside the supply"),
+    ("vdd_v: 3.3", "vdd_v: 2.99", "target.vdd_v: 2.99 V is outside the rated supply 3.0 to 3.6 V of ihp-sg13g2"),
+    ("vdd_v: 3.3", "vdd_v: 3.61", "target.vdd_v: 3.61 V is outside the rated supply 3.0 to 3.6 V of ihp-sg13g2"),
+    ("temp_c: 27", "temp_c: -40.5", "target.temp_c: -40.5 C is outside the models' range -40 to 125 C of ihp-sg13g2"),
+    ("temp_c: 27", "temp_c: 125.5", "target.temp_c: 125.5 C is outside the models' range -40 to 125 C of ihp-sg13g2"),
     ("format: 1", "format: 2", "format 2 is not 1"),
     ("    sharpener: same\n", "", None),
 ])
@@ -53,6 +57,35 @@ def test_limits_themselves_load(cmp_sizes_text, tmp_path):
     text = cmp_sizes_text.replace("l_um: 1.0", "l_um: 10.0").replace("stack: 9", "stack: 20")
     cell = sizes.load(write(tmp_path, text))["cells"]["cmp_tap08"]
     assert cell["quantizer"]["l_um"] == 10.0 and cell["quantizer"]["n"]["stack"] == 20
+
+
+@pytest.mark.parametrize("vdd, temp", [(3.0, -40), (3.6, 125)])
+def test_supply_and_temperature_ends_load(cmp_sizes_text, tmp_path, vdd, temp):
+    text = cmp_sizes_text.replace("vdd_v: 3.3", f"vdd_v: {vdd}").replace("temp_c: 27", f"temp_c: {temp}")
+    target = sizes.load(write(tmp_path, text))["cells"]["cmp_tap08"]["target"]
+    assert (target["vdd_v"], target["temp_c"]) == (vdd, temp)
+
+
+def with_prediction(text, vdd, temp):
+    return text + f"    predictions:\n    - {{vdd_v: {vdd}, temp_c: {temp}, vm_v: 1.6, trip_v: 1.6}}\n"
+
+
+@pytest.mark.parametrize("vdd, temp", [(3.0, -40), (3.6, 125)])
+def test_prediction_at_the_ends_loads(cmp_sizes_text, tmp_path, vdd, temp):
+    cell = sizes.load(write(tmp_path, with_prediction(cmp_sizes_text, vdd, temp)))["cells"]["cmp_tap08"]
+    assert sizes.prediction(cell, vdd, temp)["vm_v"] == 1.6
+
+
+@pytest.mark.parametrize("vdd, temp, says", [
+    (2.99, 27, "predictions[0].vdd_v: 2.99 V is outside the rated supply 3.0 to 3.6 V"),
+    (3.61, 27, "predictions[0].vdd_v: 3.61 V is outside the rated supply 3.0 to 3.6 V"),
+    (3.3, -40.5, "predictions[0].temp_c: -40.5 C is outside the models' range -40 to 125 C"),
+    (3.3, 125.5, "predictions[0].temp_c: 125.5 C is outside the models' range -40 to 125 C"),
+])
+def test_prediction_past_the_ends(cmp_sizes_text, tmp_path, vdd, temp, says):
+    with pytest.raises(InputError) as error:
+        sizes.load(write(tmp_path, with_prediction(cmp_sizes_text, vdd, temp)))
+    assert says in str(error.value) and "\n" not in str(error.value)
 
 
 @pytest.mark.parametrize("text, says", [

@@ -1,16 +1,8 @@
 """torsiz char: DC tables of the thick-oxide devices, one file per (corner, temperature).
 
-    torsiz char --corners tt,ss,ff,sf,fs [--temps -40,27,85] [--l 1u,2u] [-o build/tables]
-
-One ngspice run per (device, corner, temperature): at most 15 runs per device for 5 corners and
-3 temperatures. Each run holds one device of every (L, W) of the grid, all on one gate, drain and
-bulk, and sweeps VDS (inner) and VGS (outer) from 0 V to 3.6 V in 50 mV steps at each VSB of the
-grid. ID comes from a 0 V source in each drain; gm, gds and vdss (the drain saturation voltage)
-from the PSP model's own operating point. Runs fan out over a local process pool (torsiz.jobs), one ngspice thread each, one run
-folder each. A table whose header already matches the request is kept.
-
-A new tt 27 C table is held against three points measured on this machine ("torsiz: architecture",
-section 4), within 5 %; a table that misses one is not written and the command exits 1.
+Each ngspice run sweeps every (L, W) of the grid of one device at one corner and temperature, and a
+table whose header already matches the request is kept. A new tt 27 C table must match three points
+measured on this machine within 5 %, or it is not written.
 """
 
 from pathlib import Path
@@ -158,6 +150,8 @@ def characterise(kit_name, corners, temps_c, lengths_um, outdir, workers=None, e
     kit = kits.load(kit_name)
     for corner in corners:
         kit.section(corner)
+    for temp in temps_c:
+        kit.check_temp(temp, "--temps")
     grid_ = grid(kit, lengths_um, **grid_args)
     shas = tables.models_sha256(kit)
     outdir = Path(outdir)

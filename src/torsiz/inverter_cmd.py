@@ -32,6 +32,8 @@ def load_tables(kit, folder, corner, temp, l_um):
 def run(kit_name, folder, vm, ids, l_um, vdd, corner, temp, stack):
     kit = kits.load(kit_name)
     kit.section(corner)
+    kit.check_supply(vdd, "--vdd")
+    kit.check_temp(temp, "--temp")
     tabs, used = load_tables(kit, folder, corner, temp, l_um)
     return solve.design_inverter(tabs, kit, vm, ids, l_um, vdd, temp, stack), used
 

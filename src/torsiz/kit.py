@@ -1,4 +1,4 @@
-"""Kit files: device names, model libraries and sections, W/L limits, supply (kits/*.yaml)."""
+"""Kit files: device names, model libraries and sections, W/L limits, rated supply and temperature (kits/*.yaml)."""
 
 import dataclasses
 import os
@@ -31,6 +31,8 @@ class Kit:
     supply_v: float
     supplies_v: tuple
     temps_c: tuple
+    supply_range_v: tuple    # (least, greatest) rated supply of the devices
+    temp_range_c: tuple      # (least, greatest) temperature of the models
     devices: dict
     grid_um: float
 
@@ -41,6 +43,18 @@ class Kit:
 
     def device(self, kind):
         return self.devices[kind]
+
+    def check_supply(self, vdd_v, what):
+        """Raise InputError when a supply lies outside the kit's rated range (ends included)."""
+        low, high = self.supply_range_v
+        if not low - 1e-9 <= vdd_v <= high + 1e-9:
+            raise InputError(f"{what} {vdd_v:.10g} V is outside the rated supply {low} to {high} V of {self.name}")
+
+    def check_temp(self, temp_c, what):
+        """Raise InputError when a temperature lies outside the models' range (ends included)."""
+        low, high = self.temp_range_c
+        if not low - 1e-9 <= temp_c <= high + 1e-9:
+            raise InputError(f"{what} {temp_c:.10g} C is outside the models' range {low:g} to {high:g} C of {self.name}")
 
     def check_size(self, kind, w_um, l_um, what):
         """Raise InputError when a width or length lies outside the model's range or off the grid."""
@@ -54,6 +68,15 @@ class Kit:
 
 def names():
     return sorted(path.stem for path in KITS.glob("*.yaml"))
+
+
+def _range(data, key, path):
+    """A (least, greatest) pair of the kit file, or InputError naming the key."""
+    pair = data.get(key)
+    if (not isinstance(pair, list) or len(pair) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair) or pair[0] >= pair[1]):
+        raise InputError(f"{path}: {key} must be two numbers, least first, not {pair!r}")
+    return float(pair[0]), float(pair[1])
 
 
 def load(name, pdk_root=None):
@@ -71,4 +94,5 @@ def load(name, pdk_root=None):
         name=data["name"], root=root, spiceinit=root / data["spiceinit"], models_dir=root / data["models_dir"],
         model_lib=data["model_lib"], sections=dict(data["sections"]), magicrc=root / data["magicrc"],
         supply_v=float(data["supply_v"]), supplies_v=tuple(data["supplies_v"]), temps_c=tuple(data["temps_c"]),
+        supply_range_v=_range(data, "supply_range_v", path), temp_range_c=_range(data, "temp_range_c", path),
         devices=devices, grid_um=float(data["grid_um"]))

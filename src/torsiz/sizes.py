@@ -98,6 +98,8 @@ def validate(data, source="sizes"):
         target = _need(cell, "target", where, dict)
         tgt = {key: _need(target, key, f"{where}.target", float) for key in ("vm_v", "ids_ua", "vdd_v", "temp_c")}
         tgt["corner"] = _need(target, "corner", f"{where}.target", str)
+        kit.check_supply(tgt["vdd_v"], f"{where}.target.vdd_v:")
+        kit.check_temp(tgt["temp_c"], f"{where}.target.temp_c:")
         if not 0 < tgt["vm_v"] < tgt["vdd_v"]:
             raise InputError(f"{where}.target.vm_v: {tgt['vm_v']:g} V is outside the supply 0 to {tgt['vdd_v']:g} V")
         quantizer = _inverter(_need(cell, "quantizer", where, dict), f"{where}.quantizer", kit)
@@ -109,7 +111,7 @@ def validate(data, source="sizes"):
         if "solved" in cell:
             out["cells"][name]["solved"] = _need(cell, "solved", where, dict)
         if "predictions" in cell:
-            out["cells"][name]["predictions"] = _predictions(cell["predictions"], f"{where}.predictions")
+            out["cells"][name]["predictions"] = _predictions(cell["predictions"], f"{where}.predictions", kit)
     tabs = data.get("tables", [])
     if not isinstance(tabs, list) or not all(isinstance(t, dict) for t in tabs):
         raise InputError(f"{source}: tables is not a list of mappings")
@@ -117,13 +119,16 @@ def validate(data, source="sizes"):
     return out
 
 
-def _predictions(items, where):
+def _predictions(items, where, kit):
     """The solver's trips at (VDD, T): a list of {vdd_v, temp_c, vm_v, trip_v}."""
     if not isinstance(items, list):
         raise InputError(f"{where}: not a list")
     out = []
     for k, item in enumerate(items):
-        out.append({key: _need(item, key, f"{where}[{k}]", float) for key in ("vdd_v", "temp_c", "vm_v", "trip_v")})
+        point = {key: _need(item, key, f"{where}[{k}]", float) for key in ("vdd_v", "temp_c", "vm_v", "trip_v")}
+        kit.check_supply(point["vdd_v"], f"{where}[{k}].vdd_v:")
+        kit.check_temp(point["temp_c"], f"{where}[{k}].temp_c:")
+        out.append(point)
     return out
 
 

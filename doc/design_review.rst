@@ -1,0 +1,273 @@
+Design review table
+===================
+
+Every finding of "Design review of the architecture" (R1 to R20) and both cases of the issue
+"Cases from a second review of the plan" (S1, S2) has one row here, with the test or run that covers
+it today. Where nothing covers it yet, the row names the piece of "torsiz: architecture", section 8,
+that will build the cover.
+
+A finding is high when a binding row of the specification could give a wrong verdict or none (or the
+block as planned would fail it) or when a sign-off run could not finish, CI's 60 minutes included,
+medium when a figure or check could be wrong or voided while another check would still catch the
+failure, and low when only the planning is at stake, while a finding that did not hold has none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - The evaluate window was the whole 20 us period. At tt with VIN at a code centre the array draws
+       about 20 uA all period (row 3 allows 3 uA), and B changes more than 20 us after CLK (row 4
+       asks 2 us).
+     - high
+     - t_eval = 0.6 us at tt. At every PVT point the window is longer than the slowest comparator's
+       settling, and at ss, 3.0 V, 85 C the whole chain settles within 1.4 us.
+     - Not built yet, piece 7 (sequencer and its delay benches at ss 3.0 V 85 C and ff 3.6 V -40 C)
+       and piece 9 (conversion bench, rows 3 and 4). cmp_tap08 already has the clock switches that
+       the window needs, and its off bench (row off_current of signoff/cmp.toml) holds the supply
+       current with EVAL low at 1 nA or less at ff, 3.6 V, 85 C.
+   * - R2
+     - At ss, 3.0 V, -40 C tap 15 settles slower than t_eval, so VIN at the code-14 centre after a
+       code-15 conversion gives 15. The static transfer passes, and so does code_errors, because B is
+       the decode of the stale latched word.
+     - high
+     - Binding figure conversion.decision_errors = 0 (row 1 in clocked operation), the latched
+       decisions against the static ones from TE-high operating points in the same run. These
+       decisions judge settling too, and the solver makes no settling check (R20).
+     - Not built yet, piece 9 (conversion bench).
+   * - R3
+     - Row 5 was judged at 3.3 V, 27 C only. At tt, 3.6 V tap 15 trips about 210 mV (3.4 LSB) above
+       its 3.3 V prediction, so row 5 fails at 8 of the 9 tt points once judged there.
+     - high
+     - The solver predicts every inverter at the 9 (VDD, T) points of tt from the tt tables at -40,
+       27 and 85 C, and sizes.yaml holds 15 x 9 predictions. trip_prediction runs at the 9 points,
+       mismatch_yield too in the long form (R13), and the post exits non-zero when the point's
+       prediction is missing.
+     - ``torsiz inverter`` predicts the trip at the 9 tt points and writes them into the sizes file
+       (designs/cmp_tap08/sizes.yaml). Row trip_prediction of signoff/cmp.toml holds the extracted
+       cell's Q trip within 0.25 LSB of the prediction for each point's supply and temperature, and
+       its post fails where the prediction is missing (tests/test_measure.py). The 15 x 9 of q4 is
+       piece 4 (torsiz flash).
+   * - R4
+     - The Wn-doubled fault rebuilds the layout, and signoff probes only nets labelled in the top
+       cell. The probe of a slice-internal output fails and voids the run, and a crash is no catch.
+     - medium
+     - Q1..Q15 and T1..T15 are labelled on metal in the top cell. The DC figures are split into the
+       transfer bench (T words, rows 1 and 2) and the trips bench (Q against VIN, row 5), so one bad
+       probe cannot void both.
+     - cmp_tap08 labels Q and OUT on metal in its top cell. The lvs of signoff/cmp.toml checks them as
+       ports, and its trip bench reads them on the extracted netlist. q4's top cell with Q1..Q15 and
+       T1..T15 is not built yet, piece 8.
+   * - R5
+     - At tt, 3.6 V T15 lies near 2.25 V, so a sweep from 1.1 to 2.1 V never gives code 15 and row 1
+       fails on a gain error. With crossed trips a code-step measure has no value, the run is voided,
+       and a mismatch sample fails instead of counting 0.
+     - high
+     - Sweep from 0 V to VDD and take T[k] where comparator k's own output crosses VDD/2,
+       interpolated. Every figure is always printed, and code_ok = 0 for a sample with a missing code
+       or a reversal.
+     - cmp_tap08's benches sweep VIN from 0 V to VDD at each supply (tests/test_render.py,
+       test_benches_sweep_0_to_vdd_and_keep_no_temperature). Crossings are interpolated, and a
+       missing crossing fails the run (tests/test_measure.py). q4's transfer and trips benches are
+       not built yet, piece 5.
+   * - R6
+     - A 27 C table answers an 85 C request and ``torsiz inverter`` prints sizes with exit 0. A table
+       made before a kit update passes, and sizes.yaml says nothing of its tables.
+     - medium
+     - The table header holds the kit, model library and section, SHA-256 of every model file,
+       temperature, grid and tool version. The loader refuses any difference with exit 2 and names
+       the field. sizes.yaml records the provenance, and char checks three points measured on this
+       machine within 5 %.
+     - ``torsiz char`` writes the header (kit, model library and section, SHA-256 of
+       cornerMOShv.lib, of every file it includes and of the OSDI files, corner, temperature, grid,
+       tool version). tests/test_tables.py refuses a 27 C file for an 85 C request, another kit,
+       corner, section, grid, model hash or tool version, a truncated file and points past the grid.
+       tests/test_char.py holds the three measured points at 5 % (cases just inside and just past)
+       and compares four off-grid points with direct ngspice operating points. The record of the
+       tables in sizes.yaml is piece 4.
+   * - R7
+     - A patch to sizes.yaml leaves build/gds/q4.gds as it was, so DNL does not move and the fault is
+       not caught. A patch to the netlist alone is caught by LVS, the wrong check, and a blanket
+       rebuild can erase a patched layout file.
+     - medium
+     - Each ``[[fault]]`` patches the file where the bug would live (sizes.yaml, the layout writer,
+       solve.py), and its build remakes everything downstream with make -B. Its ``fails`` names the
+       exact check. R17 adds make -o for the patched file and the tables.
+     - The solver swap patches solve.py, the file where the bug would live. Its build
+       ``make rebuild-cmp`` re-sizes, renders, lays out and rebuilds the GDS with the tree's own code
+       (PYTHONPATH=src), and signoff/cmp.toml reads schematics and sizes from that build. The other
+       three faults are piece 10.
+   * - R8
+     - A prediction recomputed from the written sizes follows the swapped Wn and Wp and agrees with
+       ngspice, so row 5 passes. With stacks at the 0.3 um floor a width-only swap moves a trip by
+       only 0.2 to 0.3 LSB.
+     - high
+     - The prediction is the solver's own, made at its final sizes, written before the output stage
+       and never recomputed. "Wn" and "Wp" mean width and stack count. A unit test applies the patch
+       to a copy and shows a predicted shift of at least 1 LSB.
+     - The predictions are computed inside the solver at the final sizes, before the output stage
+       (torsiz.solve.quantizer_sizes), and nothing downstream recomputes them. The ``[[fault]]``
+       tests/faults/solver_swap.patch of signoff/cmp.toml swaps Wn and Wp (width and stack count) in
+       that output stage and rebuilds with ``make rebuild-cmp``, and spec:trip_prediction fails
+       (signoff's faults check). tests/test_solve.py applies the same patch to a copy and finds the
+       trip of the swapped sizes at least 1 LSB from the written predictions.
+   * - R9
+     - 45 x 31 conversions, 5 x 128 for the spectrum and 5 x 150 clocked windows make about 2,800
+       conversions at 3 to 10 s each, 78 to 235 minutes before char, faults and tests. The finding
+       took CI's limit as 120 minutes. The specification sets 60 minutes, and R13 corrects the sums.
+     - high
+     - Spectrum and clocked run at tt only (stretch rows). The clocked bench bisects within 1 LSB of
+       the DC trip in 6 short windows per comparator, and the spectrum takes 64 conversions. CI
+       characterises tt only, at 3 temperatures, and the step ceiling is tight only near CLK edges.
+       Measured seconds go into "Budget", and patience is set from them.
+     - "Budget", section "signoff run signoff/cmp.toml", records the seconds of the cell's sign-off
+       runs. q4's benches are not built yet, pieces 5, 9 and 12.
+   * - R10
+     - Each step of the plan was about four pieces of three hours. "flash + render + array layout +
+       transfer bench" needs 85 DC runs and a new tiled layout, more than one sitting.
+     - low
+     - 13 ordered pieces of about three hours, each closed by its own test or
+       ``signoff run --only``.
+     - The order of "torsiz: architecture", section 8. Piece 1 is the issue "The clocked comparator
+       slice for one tap, drawn by torsiz and signed off in CI".
+   * - R11
+     - Q_k holds its last decision between conversions, so in the far-near order (0, 15, 1, 14, ...)
+       T1..T7 never rise and T9..T15 never fall at small overdrive. Only T8 is tested both ways.
+     - high
+     - The conversion bench takes T[k] + 0.25 LSB for k = 1..15 in rising order, then
+       T[k] - 0.25 LSB for k = 15..1 in falling order, so every comparator decides from the opposite
+       state in both directions.
+     - Not built yet, piece 9. Row S1 gives the study of its premise on cmp_tap08.
+   * - R12
+     - At ss, 3.0 V, -40 C a comparator whose clocked trip lies 0.3 LSB above its static trip passes
+       every code centre (0.5 LSB away) and every transition (excluded), so no decision is made at
+       the 0.25 LSB of row clocked_decisions.
+     - high
+     - The levels of R11 lie exactly at T[k] +/- 0.25 LSB of that corner's own static trips.
+     - Not built yet, piece 9. On cmp_tap08 (schematic, 4 PVT points) every decision at this
+       distance is right (S2).
+   * - R13
+     - R9's sums used 120 minutes against the specification's 60. At about 5 us per device and
+       Newton iteration, 45 points x 47 conversions and 405 transfer runs of an 800-device q4 take
+       about 25,000 core-seconds, 3.5 hours on 2 cores.
+     - high
+     - Two locked forms with equal limits. CI runs the short form (9 named corners, mismatch at tt
+       3.3 V 27 C, row 5 at the 9 tt points), about 4,800 core-seconds. ``torsiz verify`` runs the
+       long form (every row at 45 points, mismatch at the 9 tt points) outside CI, and a release
+       needs both to pass.
+     - signoff/q4.toml (short form, locked signoff/q4.limits.toml) runs whole in CI through
+       ``make test`` and ends SIGNOFF OPEN with lock PASS. signoff/q4full.toml (long form, locked
+       signoff/q4full.limits.toml) was run once outside CI with ``signoff run`` and ended SIGNOFF
+       OPEN. ``torsiz verify`` is piece 11, and the measured seconds of q4's benches are
+       pieces 5, 9 and 12, none built yet.
+   * - R14
+     - 15 copies of cmp_tap08 swept from 0 to 3.3 V take 37,225 Newton iterations (60 s) with 19
+       "stepping failed" warnings, about 2,500 iterations a transition whatever the step, and
+       torsiz.ngspice refuses such a run.
+     - high
+     - Transfer and trips are read from a quasi-static transient ramp, its lag checked once against a
+       DC sweep of one slice, with at most 1,500 timepoints a run.
+     - Not built yet, piece 5 (transfer and trips benches).
+   * - R15
+     - On the 15-comparator ramp from 0.9 V the operating point fails (gmin and source stepping at
+       x0.xq.nf1, a footer's inner node). With itl1 = 1000 it converges, and then the transient stops
+       at 890 us with "timestep too small" at x10.xq.nf1.
+     - high
+     - Every q4 bench converges without stepping warnings, with the help that "Kit and tool notes"
+       gives (rshunt = 1e14 ran in 18 s). A leakage bench never uses rshunt, because it adds 33 fA a
+       node.
+     - torsiz.ngspice voids a run whose output reports failed gmin or source stepping or "timestep
+       too small". q4's benches are not built yet, piece 5 first (transfer and trips).
+   * - R16
+     - At ss, 3.0 V, -40 C code 7 is only 0.4 LSB wide (DNL -0.6 and +0.6, within 0.75). T7 + 0.25
+       LSB and T8 - 0.25 LSB each lie 0.15 LSB from the other trip, so the rule "0.25 LSB from every
+       static trip" drops both, and a comparator 7 that trips 0.45 LSB late passes. A level written
+       at 1 uV resolution also lands 0.24999 LSB from its own trip and is dropped.
+     - high
+     - decision_errors counts latched bits, each comparator judged at the levels 0.25 LSB or more
+       from its own trip, and T[k] +/- 0.25 LSB counts for comparator k by construction. The locked
+       row says so, and the narrow code stays as a test case of the measure.
+     - Row clocked_decisions of signoff/q4.limits.toml and signoff/q4full.limits.toml. Its words
+       changed in the lock and its limit (0) did not. The measure and its test are not built yet,
+       piece 9.
+   * - R17
+     - The Wn-doubled patch edits the sizes file, a make target (flash, after the tables), so make -B
+       runs flash again and overwrites it. On a toy Makefile under GNU Make 4.4.1 "wn: 2.0" came back
+       as "wn: 1.0", so dnl_tt passes and the fault is not caught.
+     - medium
+     - A fault's build keeps the patched file and the tables from being remade (make -o), and a test
+       shows that the faulted netlist carries the doubled width.
+     - The solver_swap fault of signoff/cmp.toml patches solve.py, which no rule makes, so its build
+       cannot undo the patch. That build, ``make rebuild-cmp``, is make -B with -o for the venv and
+       the three tt tables, so ``make -n rebuild-cmp`` lists the sizes file, views and GDS and never
+       torsiz char or the venv. The wn_doubled fault and its test are not built yet, piece 10.
+   * - R18
+     - "CI runs signoff run, whole" was read as one bare run over every configuration.
+     - none
+     - None, because the reading was wrong. ``signoff run`` takes one configuration, "whole" means
+       without --only or --early, and the specification asks CI for the short form at typical and
+       extreme corners with a short Monte Carlo. ``signoff lock`` compares both locks.
+     - CI runs signoff/q4.toml whole through ``make test``, ending SIGNOFF OPEN with lock PASS. The
+       long form signoff/q4full.toml is as in R13.
+   * - R19
+     - The short form's budget left out the ramp (30 s) that starts each conversion run, because the
+       levels come from that corner's static trips, and the faults' reruns of dnl_tt and
+       trip_prediction at 3 and 9 points (360 s). The short form is about 5,300 core-seconds and CI
+       with the cells' own configurations about 7,600, over 60 minutes on 2 cores.
+     - high
+     - The budget counts the serial chain plus half the core-seconds, under 50 minutes on 2 cores.
+       Once q4's rows run, the slices' and the array's configurations keep only what q4 does not
+       judge, and the cost per conversion is cut before any coverage is.
+     - The short form as in R13. The measured seconds of q4's benches are not built yet, pieces 5, 9
+       and 12, and the faults' reruns are piece 10.
+   * - R20
+     - CI builds only tt tables, and the tables hold no capacitances, so flash cannot compute a
+       settling time within t_eval at ss, 3.0 V, -40 C. The check would fail the build or be skipped
+       at 36 of the 45 points.
+     - medium
+     - flash makes no settling check. The conversion bench judges settling at every corner it runs,
+       by decisions at 0.25 LSB from the opposite state.
+     - Not built yet, piece 4 (torsiz flash) and piece 9 (conversion bench).
+   * - S1
+     - In the far-near order Q_k holds its state between conversions, so at the code-1 centre T1 is
+       already high from the code-15 level and at the code-14 centre T15 is already low. T1..T7 are
+       tested only falling and T9..T15 only rising at small overdrive.
+     - high
+     - The level order of R11.
+     - Not built yet, piece 9, and open on signoff/pending under ``q4:spec:*``. The study "Hold and
+       clocked trip of cmp_tap08" (schematic, no latch) shows the premise on one cell. With EVAL
+       low for 19.4 us Q keeps its last decision, leakage moves it by 5.7 mV at most, and a move of
+       VIN pushes the floating Q up to 0.30 V past its rail.
+   * - S2
+     - The levels are code centres (about 0.5 LSB from a trip) and static transitions (0 LSB,
+       excluded), so no clocked decision is made at the 0.25 LSB of row clocked_decisions. A
+       comparator whose clocked trip lies 0.3 LSB from its static trip passes.
+     - high
+     - The levels of R12.
+     - Not built yet, piece 9, and open on signoff/pending under ``q4:spec:*``. In the same study at
+       4 PVT points the clocked trip of cmp_tap08 lies +0.027 to +0.098 LSB from the DC trip for a
+       falling Q and -0.012 to -0.059 LSB for a rising Q. All 16 decisions at +/- 0.25 LSB are right,
+       and the least distance that decides right in both directions is 0.10 LSB at the worst point.
+
+Rules for the conversion bench
+------------------------------
+
+The conversion bench is piece 9. At each corner it runs as follows:
+
+1. A quasi-static ramp with TE high on the extracted netlist gives that corner's static trips T[k].
+2. VIN is then held at each level for one conversion at 50 kS/s. The levels are T[k] + 0.25 LSB for
+   k = 1..15 in rising order, then T[k] - 0.25 LSB for k = 15..1 in falling order, so every
+   comparator decides at 0.25 LSB from the opposite state in both directions (R11, R12).
+3. The 15 static transition levels follow, for the supply current (row 3) and the proof row.
+4. decision_errors counts the latched bits T_j that differ from their static value, for every
+   comparator j at a level 0.25 LSB or more from its own static trip. T[k] +/- 0.25 LSB counts for
+   comparator k by construction, never by a floating-point distance, so a narrow code cannot drop its
+   neighbours' levels (R16).
+5. The transient uses Gear integration with reltol 1e-4. In the study "Hold and clocked trip of
+   cmp_tap08" the trapezoidal rule, and Gear at the default reltol, stopped with "timestep too small"
+   at the footer node when EVAL rises.

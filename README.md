@@ -4,48 +4,58 @@ torsiz sizes threshold-inverter quantizers and neuron cells on IHP SG13G2 thick-
 (sg13_hv_nmos, sg13_hv_pmos, 3.3 V). It renders the cells as SPICE, writes their layouts as Magic
 Tcl, and renders the benches that sign them off.
 
-## Set up
+## Set up and test
 
-    python3 -m pip install ".[test]"
+From a fresh clone, two commands do all the set-up:
 
-installs torsiz and its test extra (numpy, scipy, jinja2, pyyaml, pytest) and the command `torsiz`.
+    make          # sizes, renders and lays out the default design, cmp_tap08, and builds its GDS
+    make test     # the unit tests and the sign-off runs below
 
-The project also needs, on PATH: ngspice 45 (with the kit's OSDI models), Magic 8.3, KLayout, make,
-and `signoff`, the sign-off command of this workplace. The IHP SG13G2 kit lies under PDK_ROOT
-(default /opt/pdk). `.ci/run` fails with one line when any of them is missing.
+Every target that needs Python first makes a virtual environment in build/venv (`python3 -m venv`)
+and installs torsiz with its test extra (numpy, scipy, jinja2, pyyaml, pytest) into it. Targets run
+torsiz, pytest and the benches' post scripts from that environment and from this tree's src/. On
+Debian, `python3 -m venv` needs the package python3-venv.
 
-## Test
+The project also needs, on PATH: ngspice 45 (with the kit's OSDI models), Magic 8.3, KLayout, make
+and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
 
-    make test
-
-runs, in order:
-1. `make tables`, then `python3 -m pytest -q`: the unit tests, and the tables against a direct
-   ngspice operating point at four points off the grid.
+`make test` runs, in order:
+1. `make tables`, then pytest: the unit tests, and the tables against a direct ngspice operating
+   point at four points off the grid.
 2. `make cmp`: sizes, renders and lays out cmp_tap08, the clocked comparator of tap 8, and builds
    build/gds/cmp_tap08_inv.gds and build/gds/cmp_tap08.gds in Magic.
 3. `signoff run signoff/cmp.toml`: DRC, LVS, extraction, the cell's rows over 5 processes,
    3 supplies and 3 temperatures, and the fault "Wn and Wp swapped in the solver's output".
    It must end in SIGNOFF PASS.
-4. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against its specification. q4 is not built
-   yet, so it must end in SIGNOFF OPEN, with every open item on signoff/pending.
+4. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
+   specification. q4 is not built yet, so it must end in SIGNOFF OPEN, with every open item on
+   signoff/pending.
 
-`bash .ci/run` installs the package, runs `make test` and prints signoff/pending.
+`bash .ci/run` installs what is missing with apt-get (make, python3, python3-venv) where it runs as
+root, runs `make test` and prints signoff/pending. It fails with one line when a tool is missing
+that it can't install.
 
 ## Sign-off
 
-`signoff` is a tool the project needs: it judges what torsiz builds and builds nothing itself. The last
-line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed stands on signoff/pending, the one list of figures not yet met and parts not yet built.
-signoff/q4.limits.toml, the specification of q4, and signoff/pending are copies of a locked set that
-`signoff run` compares.
+`signoff` is a tool the project needs, installed on the machine: it judges what torsiz builds and
+builds nothing itself. The last line of `signoff run` is the verdict, and only a last line SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that all that failed stands on signoff/pending, the one list
+of figures not yet met and parts not yet built.
+
+q4's specification has two locked forms with equal limits. signoff/q4.toml (signoff/q4.limits.toml)
+is the short form that CI runs: 9 named corners, 40 mismatch samples at tt 3.3 V 27 C, and row 5 at
+the 9 tt points. signoff/q4full.toml (signoff/q4full.limits.toml) is the long form, every row at all
+45 points and mismatch at the 9 tt points, which `torsiz verify` will run outside CI. Both include
+signoff/q4.cells.toml, the cells of q4. The limits files and signoff/pending are copies of a locked
+set that `signoff run` compares.
 
 ## Commands
 
     torsiz char --corners tt,ss,ff,sf,fs [--temps -40,27,85] [--l 1u,2u] [-o tables]
 
 sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice and writes one table per corner and temperature
-(CORNER_TEMPC.npz, -40 C as m40C): ID, gm and gds over L (the lengths asked for and 0.45/0.40, 0.6, 1,
-2, 4, 10 um), W (0.3, 0.5, 1, 2, 5 um), VSB (0 to 2.1 V in 0.3 V steps), VGS and VDS (0 to 3.6 V in
+(CORNER_TEMPC.npz, -40 C as m40C): ID, gm, gds and vdss over L (the lengths asked for and 0.45/0.40, 1,
+2, 4, 10 um), W (0.3, 0.5, 1, 2, 5 um), VSB (0 to 2.7 V in 0.3 V steps), VGS and VDS (0 to 3.6 V in
 50 mV steps). One ngspice run per device, corner and temperature, one per core at a time. A table
 whose header already matches the request is kept. A new tt 27 C table that misses one of three
 measured points by more than 5 % is not written, and the command exits 1. `make tables` makes the
@@ -70,7 +80,12 @@ writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.s
 writes DIR/layout/CELL.tcl, the Magic Tcl of every cell. Run from the project's root, each script
 writes build/mag/CELL.mag and build/gds/CELL.gds (`make cmp` runs them).
 
-Both exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
+Every command refuses a supply outside 3.0 to 3.6 V (the thick oxide's 3.3 V +/- 10 %) and a
+temperature outside -40 to 125 C (the models' range) with exit 2: `char --temps`, `inverter --vdd`
+and `--temp`, and a sizes file's target or predictions. Both ends are accepted. The kit file
+(src/torsiz/kits/ihp-sg13g2.yaml) names the kit documents that give the ranges.
+
+render and layout exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
 the kit's model range), with one line naming the input and what is wrong, and leave no output file.
 
 The other commands of the plan (flash, verify, neuron) are not built yet; each stands on
@@ -81,5 +96,5 @@ signoff/pending.
 Sizes: `torsiz inverter --vm 1.6 --ids 2u --l 1u --cell cmp_tap08 --tap 8` (the Makefile). The sizes
 file and rendered views are committed in designs/cmp_tap08 (sizes.yaml, spice, benches, layout), made
 by `make designs` and held equal to a fresh build by signoff's rebuilt check. The datasheet is
-docs/cmp_tap08.md. tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08", stays
+doc/cmp_tap08.md. tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08", stays
 as the unit tests' input.

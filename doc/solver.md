@@ -2,7 +2,7 @@
 
 `torsiz inverter` sizes from the tables and never calls ngspice. Each kind of figure it gives is held
 once against a second simulation. Figures of cmp_tap08 (`torsiz inverter --vm 1.6 --ids 2u --l 1u`:
-9 nMOS of W 0.315 um, 3 pMOS of W 0.320 um, L 1 um), runs of 2026-12-23 on this workplace's machine.
+9 nMOS of W 0.315 um, 3 pMOS of W 0.320 um, L 1 um), runs of 2026-12-23 on the 8-core machine of this project.
 
 | # | figure | solver | ngspice | limit | where held | run |
 |---|---|---|---|---|---|---|

@@ -1,11 +1,14 @@
 # Budget
 
-Counts and seconds of the benches and sign-off runs, each with the run that made it. The plan's
-budgets are in "torsiz: architecture", section 7. CI has 120 minutes on 2 cores.
+Counts and seconds of the benches and sign-off runs, each with the run that made it. CI must end
+within 60 minutes, and a later machine may have only 2 cores, so every bench is planned for 60
+minutes on 2 cores: the serial chain (set-up, tables, builds, DRC, LVS and extraction before the first
+bench) plus half of the benches' core-seconds must stay under 50 minutes ("torsiz: architecture",
+section 7).
 
 ## signoff run signoff/cmp.toml
 
-Runs of 2026-12-23 on this workplace's 8-core machine: runs 1 to 3 at commit d896de4, the others on the tree each names.
+Runs of 2026-12-23 on the 8-core machine of this project: runs 1 to 3 at commit d896de4, the others on the tree each names.
 
 | # | run | cores (-j) | wall | group seconds printed by signoff |
 |---|---|---|---|---|
@@ -34,12 +37,12 @@ alone, one thread, on the same machine:
 
 | # | run | wall |
 |---|---|---|
-| 1 | `python3 docs/studies/cmp_tap08_sizing.py` (48 DC sweeps of 6,601 points, schematic) | 45 s |
+| 1 | `python3 doc/studies/cmp_tap08_sizing.py` (48 DC sweeps of 6,601 points, schematic) | 45 s |
 | 2 | `make cmp` (render, layout, Magic for two cells) | 1.1 s |
 
 ## torsiz char
 
-Runs of 2026-12-23 on this workplace's 8-core machine (torsiz 0.1.0; /usr/bin/time -v), with the grid
+Runs of 2026-12-23 on the 8-core machine of this project (torsiz 0.1.0; /usr/bin/time -v), with the grid
 of the commit "torsiz inverter: thresholds from the tables": L 5 defaults (and the lengths asked for),
 W 5, VSB 10 (0 to 2.7 V), VGS and VDS 73 each; ID, gm, gds and vdss.
 
