@@ -64,3 +64,25 @@ the 8-core machine, 91 s in all):
 | 1 | one transient of 20.8 us (two conversions), 5 ns step ceiling, Gear, reltol 1e-4, schematic of cmp_tap08 | 1.2 (1.09 to 1.86) |
 | 2 | the same at a 1 ns step ceiling | 5.3 |
 | 3 | one DC sweep, VIN 0 V to VDD in 0.1 mV steps | 8.6 |
+
+## CI after the venv set-up
+
+Two runs of `bash .ci/run` on clean clones of the commit "The two locked forms of q4, set-up in a
+venv, supply and temperature ranges, doc/ with the review table" (2026-12-23, 8-core machine), each
+with an empty HOME and a read-only copy of shared/ beside the clone. Run 2 was held to cores 0 and 1
+while other work ran on cores 2 to 7.
+
+| # | shell | cores | wall | make tables and pytest | signoff run signoff/cmp.toml |
+|---|---|---|---|---|---|
+| 1 | `env -i` with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin, PDK_ROOT=/opt/pdk (Python 3.13, Debian's) | 8 | 169 s | pytest 48.9 s | drc 7 s, spec 44 s, faults 27 s: SIGNOFF PASS |
+| 2 | the usual PATH (Python 3.11 of pyenv), `taskset -c 0,1` | 2 | 309 s | pytest 52.2 s | drc 11 s, spec 142 s, faults 34 s: SIGNOFF PASS |
+
+Both built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
+with lock PASS (3 of 3 locked files).
+
+## The long form of q4
+
+`signoff run signoff/q4full.toml`, run once outside CI on the same tree, printed
+"SIGNOFF OPEN q4full (not signed off): 1 passed; open: drc, lvs, pex, spec, goals; not applicable:
+lef, rebuilt, faults". The one check that passed is lock; every open item stands on signoff/pending
+under q4full, because nothing of q4 is built yet.
