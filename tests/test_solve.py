@@ -1,6 +1,8 @@
-"""torsiz inverter: the solver's limits, its inputs, the Wn/Wp swap, and second simulations of A0
-and the window (equations 5.4 and 5.5) in ngspice."""
+"""The inverter solver and `torsiz inverter`."""
 
+import dataclasses
+import json
+import math
 import shutil
 import subprocess
 import sys
@@ -10,7 +12,7 @@ import pytest
 
 from torsiz import char, inverter_cmd, kit as kits, ngspice, render, sizes as sz, solve
 from torsiz.errors import InputError
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 LSB = 0.0625
 TABLES = ROOT / "build" / "tables"
@@ -61,6 +63,98 @@ def test_width_at_the_minimum_and_just_under(tabs, factor, feasible):
     else:
         with pytest.raises(InputError, match=r"below the least current at L 1 um, .* uA \(W 0.3 um, 9 in series\)"):
             solve.solve_branch(tabs["size"], "n", 1.6, 3.3, 1.6, ids, 1.0, 0.45, stack=9)
+
+
+def test_figures_match_the_solver_before_the_speed_up(tabs, kit):
+    """Reference figures from the solver before the speed-up, run of 2026-12-23 (tests/cases/flash_reference.json).
+
+    Taps 1, 4, 8, 12 and 15 of the 4-bit flash: trips, window edges, output range and the 9 predictions
+    within 0.01 LSB, A0 and the current within 0.5 %, the sizes equal."""
+    reference = json.loads((CASES / "flash_reference.json").read_text())
+    for tap in reference["taps"]:
+        result = solve.design_inverter(tabs, kit, tap["target_v"], reference["ids_a"], reference["l_um"], 3.3, 27)
+        assert solve.quantizer_sizes(result) == tap["quantizer"], tap["tap"]
+        assert result["vm_v"] == pytest.approx(tap["vm_v"], abs=0.01 * LSB)
+        assert result["ids_ua"] == pytest.approx(tap["ids_ua"], rel=0.005)
+        assert result["a0"] == pytest.approx(tap["a0"], rel=0.005)
+        assert result["window_v"] == pytest.approx(tap["window_v"], abs=0.01 * LSB)
+        assert result["output_range_v"] == pytest.approx(tap["output_range_v"], abs=0.01 * LSB)
+        assert [[p["vdd_v"], p["temp_c"]] for p in result["predictions"]] == [p[:2] for p in tap["predictions"]]
+        assert [p["vm_v"] for p in result["predictions"]] == pytest.approx([p[2] for p in tap["predictions"]], abs=0.01 * LSB)
+
+
+def plain_vds_for(device, log_i, vgs, vsb, vds_max):
+    """Slice.vds_for by plain bisection over the interpolated curve, in the first grid cell that carries
+    the current (at most the cell of vds_max)."""
+    vds = np.array(device.vds)
+    r00, r01, r10, r11, ta, tb, _ = device.corners("id", vgs, vsb)
+    c = (1 - ta) * ((1 - tb) * np.array(r00) + tb * np.array(r01)) + ta * ((1 - tb) * np.array(r10) + tb * np.array(r11))
+    vds_max = min(vds_max, vds[-1])
+
+    def log_id(v):
+        return math.log(v) + float(np.interp(v, vds, c)) if v > 0 else -math.inf
+
+    if vds_max <= 0 or log_id(vds_max) < log_i:
+        return None
+    m = int(np.searchsorted(vds, vds_max))
+    k = next((k for k in range(1, m) if math.log(vds[k]) + c[k] >= log_i), m)
+    low, high = (float(vds[k - 1]) if k > 1 else 0.0), min(vds_max, float(vds[k]))
+    while high - low > 1e-12:
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if log_id(mid) < log_i else (low, mid)
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("kind, l_um", [("n", 1.0), ("p", 1.0), ("n", 0.45)])
+def test_vds_for_equals_plain_bisection(tabs, kind, l_um):
+    """At random points, off devices (whose ID falls with VDS in places) among them: the same VDS
+    within 1 nV, or None from both."""
+    device = solve.Slice(tabs["size"], kind, l_um, 0.315)
+    rng = np.random.default_rng(11)
+    found = 0
+    for _ in range(400):
+        vgs, vsb, vds_max = rng.uniform(0, 3.6), rng.uniform(0, 2.7), rng.uniform(0.001, 3.7)
+        log_i = math.log(max(device.value("id", vgs, rng.uniform(0, 3.6), vsb), 1e-18)) + rng.normal(0, 0.2)
+        fast, plain = device.vds_for(log_i, vgs, vsb, vds_max), plain_vds_for(device, log_i, vgs, vsb, vds_max)
+        assert (fast is None) == (plain is None), (vgs, vsb, vds_max, log_i)
+        if fast is not None:
+            found += 1
+            assert fast == pytest.approx(plain, abs=1e-9)
+    assert found > 100
+
+
+@pytest.mark.parametrize("factor, stack", [(1.001, 9), (0.999, 10)])
+def test_least_stack_at_its_least_current_and_just_under(tabs, factor, stack):
+    """The solver takes the least stack that carries ids at W 0.3 um or wider: just above 9 in series'
+    least current it takes 9, just under it 10."""
+    ids = branch_n(tabs, 0.3, 9) * factor
+    w, n = solve.solve_branch(tabs["size"], "n", 1.6, 3.3, 1.6, ids, 1.0, 0.45)
+    assert n == stack and 0.3 <= w < 0.35
+
+
+@pytest.mark.parametrize("factor", [0.999, 1.001])
+def test_greatest_current_and_just_over(tabs, factor):
+    """One nMOS of W 5 um, the table's greatest, carries the most: 0.1 % under it solves, 0.1 % over
+    it names that greatest current."""
+    greatest = branch_n(tabs, 5.0, 1)
+    if factor < 1:
+        w, n = solve.solve_branch(tabs["size"], "n", 1.6, 3.3, 1.6, greatest * factor, 1.0, 0.45)
+        assert n == 1 and 4.9 < w <= 5.0
+    else:
+        with pytest.raises(InputError) as error:
+            solve.solve_branch(tabs["size"], "n", 1.6, 3.3, 1.6, greatest * factor, 1.0, 0.45)
+        assert str(error.value) == (f"nMOS: {greatest * factor * 1e6:.3g} uA is above the greatest current at L 1 um, "
+                                    f"{greatest * 1e6:.4g} uA (W 5 um, 1 in series)")
+
+
+@pytest.mark.parametrize("kit_w, says", [(4.0, "W 4 um"), (8.0, "W 5 um")])
+def test_greatest_width_is_the_lesser_of_kit_and_table(tabs, kit, kit_w, says):
+    """The table's widths reach 5 um: a kit whose greatest nMOS width is below that bounds the solver,
+    one above it does not."""
+    device = dataclasses.replace(kit.device("n"), w_um=(0.3, kit_w))
+    narrow = dataclasses.replace(kit, devices={**kit.devices, "n": device})
+    with pytest.raises(InputError, match=r"above the greatest current at L 1 um, .* uA \(" + says + r", 1 in series\)"):
+        solve.design_inverter(tabs, narrow, 1.6, 1e-3, 1.0, 3.3, 27)
 
 
 def test_length_at_10um_and_just_over(tmp_path):

@@ -40,6 +40,22 @@ def cmd_inverter(args):
     return 0
 
 
+def cmd_flash(args):
+    import shlex
+    from . import flash
+    ids = _amps(args.ids, "--ids")
+    l_um = _list(args.l, "--l", _length_um)
+    if len(l_um) != 1:
+        raise InputError(f"--l {args.l!r}: one unit length")
+    low, high = flash.parse_fs(args.fs)
+    data = flash.run(args.kit, args.tables, args.bits, low, high, ids, l_um[0])
+    words = ["--bits", str(args.bits), "--fs", args.fs, "--ids", args.ids, "--l", args.l, "--kit", args.kit,
+             "--tables", str(args.tables), "-o", str(args.o)]
+    flash.write(args.o, data, "torsiz flash " + " ".join(shlex.quote(word) for word in words))
+    print(flash.report(data))
+    return 0
+
+
 def cmd_render(args):
     from . import render
     for path in render.render(args.sizes, args.o):
@@ -132,6 +148,18 @@ def parser():
     one.add_argument("--tap", type=int, default=0, help="with -o: the tap the comparator serves")
     one.add_argument("-o", metavar="SIZES", default=None, help="also write a sizes file of one comparator (--cell)")
     one.set_defaults(run=cmd_inverter)
+    one = sub.add_parser("flash", help="size the comparator slices of a flash quantizer",
+                         description="Size one clocked inverter per tap LO + k LSB (LSB = (HI - LO) / 2^bits, "
+                                     "k = 1 to 2^bits - 1) so that its DC trip is its tap with --ids through it at tt, "
+                                     "the kit's supply and 27 C, and write the slices and their latch to a sizes file.")
+    one.add_argument("--bits", type=int, required=True, help="resolution, 2 to 6 bits (6 is not signed off)")
+    one.add_argument("--fs", required=True, help="full scale LO:HI in V, within the supply, e.g. 1.1:2.1")
+    one.add_argument("--ids", required=True, help="current of each inverter at its trip, e.g. 2u")
+    one.add_argument("--l", default="1u", help="unit length of the stacked devices (default 1u)")
+    one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
+    one.add_argument("--tables", default="build/tables", help="folder of torsiz char's tables (default build/tables)")
+    one.add_argument("-o", metavar="SIZES", required=True, help="the sizes file to write")
+    one.set_defaults(run=cmd_flash)
     one = sub.add_parser("render", help="write cell netlists and bench decks from a sizes file",
                          description="Write DIR/spice/CELL.spice for every cell and DIR/benches/*.sp for every comparator.")
     one.add_argument("sizes", help="the sizes file (sizes.yaml form)")

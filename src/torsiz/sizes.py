@@ -1,22 +1,5 @@
-"""The sizes.yaml schema: load, validate, write.
-
-A sizes file is the one hand-off between sizing and every later step (architecture, section 4).
-
-    format: 1
-    kit: ihp-sg13g2
-    generator: ...            # what wrote the file
-    cells:
-      cmp_tap08:
-        kind: comparator
-        tap: 8
-        target: {vm_v: 1.6, ids_ua: 2.0, corner: tt, vdd_v: 3.3, temp_c: 27}
-        quantizer:            # the clocked quantization inverter
-          l_um: 1.0           # unit length of the stacked input devices
-          n: {w_um: 0.3, stack: 9}
-          p: {w_um: 0.3, stack: 3}
-          footer: {w_um: 0.3, l_um: 0.45}
-          header: {w_um: 0.3, l_um: 0.40}
-        sharpener: same       # or a mapping of the quantizer's form
+"""The sizes.yaml schema: load, validate, write. A sizes file is the one hand-off between sizing and
+every later step; an example of each cell kind is in doc/sizes.md.
 
 "Wn" and "Wp" of a device mean its width and its stack count together.
 """
@@ -32,6 +15,9 @@ from .errors import InputError
 
 FORMAT = 1
 MAX_STACK = 20
+KINDS = ("comparator", "slice")
+LATCH_CELL = "latch"
+LATCH_PARTS = ("input", "feedback", "first", "second")
 
 
 def _need(mapping, key, where, kind):
@@ -72,6 +58,21 @@ def _inverter(data, where, kit):
     return out
 
 
+def _latch(data, where, kit):
+    """The slices' static latch: four parts, each an nMOS and a pMOS of one width and length."""
+    out = {}
+    for part in LATCH_PARTS:
+        pair = _need(data, part, where, dict)
+        out[part] = {}
+        for kind in ("n", "p"):
+            dev = _need(pair, kind, f"{where}.{part}", dict)
+            w_um = _need(dev, "w_um", f"{where}.{part}.{kind}", float)
+            l_um = _need(dev, "l_um", f"{where}.{part}.{kind}", float)
+            kit.check_size(kind, w_um, l_um, f"{where}.{part}.{kind}")
+            out[part][kind] = {"w_um": w_um, "l_um": l_um}
+    return out
+
+
 def validate(data, source="sizes"):
     """Check a loaded sizes mapping against the schema and the kit; return it in canonical form."""
     if not isinstance(data, dict):
@@ -93,8 +94,8 @@ def validate(data, source="sizes"):
         if not str(name).isidentifier():
             raise InputError(f"{where}: a cell name is letters, digits and _")
         kind = _need(cell, "kind", where, str)
-        if kind != "comparator":
-            raise InputError(f"{where}.kind: {kind!r} is not a cell kind torsiz draws (comparator)")
+        if kind not in KINDS:
+            raise InputError(f"{where}.kind: {kind!r} is not a cell kind torsiz draws ({', '.join(KINDS)})")
         target = _need(cell, "target", where, dict)
         tgt = {key: _need(target, key, f"{where}.target", float) for key in ("vm_v", "ids_ua", "vdd_v", "temp_c")}
         tgt["corner"] = _need(target, "corner", f"{where}.target", str)
@@ -112,6 +113,13 @@ def validate(data, source="sizes"):
             out["cells"][name]["solved"] = _need(cell, "solved", where, dict)
         if "predictions" in cell:
             out["cells"][name]["predictions"] = _predictions(cell["predictions"], f"{where}.predictions", kit)
+    if any(cell["kind"] == "slice" for cell in out["cells"].values()):
+        out["latch"] = _latch(_need(data, "latch", source, dict), f"{source}: latch", kit)
+        if LATCH_CELL in out["cells"] or any(LATCH_CELL == sub for name, cell in out["cells"].items()
+                                             for sub in inverter_cells(name, cell)):
+            raise InputError(f"{source}: the cell name {LATCH_CELL!r} belongs to the slices' latch")
+    if "flash" in data:
+        out["flash"] = _need(data, "flash", source, dict)
     tabs = data.get("tables", [])
     if not isinstance(tabs, list) or not all(isinstance(t, dict) for t in tabs):
         raise InputError(f"{source}: tables is not a list of mappings")
@@ -178,6 +186,27 @@ def inverter_cells(name, cell):
     if cell["sharpener"] != "same":
         cells[f"{name}_shp"] = cell["sharpener"]
     return cells
+
+
+def pair_slices(sizes):
+    """(narrowest, widest): the slices with the least and the greatest drawn width, max(Wn, Wp) of the
+    quantizer, the lower tap first on a tie. The pair is drawn side by side to prove the pitch tiles."""
+    slices = [(name, cell) for name, cell in sizes["cells"].items() if cell["kind"] == "slice"]
+    if len(slices) < 2:
+        raise InputError("a pair of slices needs two slices or more")
+
+    def width(item):
+        q = item[1]["quantizer"]
+        return max(q["n"]["w_um"], q["p"]["w_um"]), item[1]["tap"]
+
+    narrow = min(slices, key=width)
+    wide = max(slices, key=lambda item: (width(item)[0], -item[1]["tap"]))
+    if narrow[0] == wide[0]:
+        wide = max((item for item in slices if item[0] != narrow[0]), key=lambda item: (width(item)[0], -item[1]["tap"]))
+    return narrow[0], wide[0]
+
+
+PAIR_CELL = "slice_pair"
 
 
 def sharpener_cell(name, cell):

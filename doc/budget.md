@@ -65,6 +65,24 @@ the 8-core machine, 91 s in all):
 | 2 | the same at a 1 ns step ceiling | 5.3 |
 | 3 | one DC sweep, VIN 0 V to VDD in 0.1 mV steps | 8.6 |
 
+## torsiz flash and torsiz inverter
+
+Seconds on one core (`taskset -c 3`) of the 8-core machine, 2026-12-23, with other work on other
+cores, before and after the solver's speed-up (the tree of the commit "torsiz flash: the 15 slices
+of q4"). "Before" is flash.py on the solver of the commit "Mend after reading the diff". About 1.2 s
+of each "after" figure is the loading of the three tables. The figures of all 15 taps agree with the
+old solver's: equal sizes, trips within 24 nV, window edges within 0.24 uV, predictions within 39 nV,
+A0 within 5e-6 (tests/test_solve.py holds taps 1, 4, 8, 12 and 15 to tests/cases/flash_reference.json).
+
+| # | run | before | after |
+|---|---|---|---|
+| 1 | `torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u -o /tmp/s.yaml` (15 taps) | 134.8 s | 3.8 to 4.3 s |
+| 2 | `torsiz inverter --vm 1.6 --ids 2u --l 1u` | 8.4 s | 1.5 to 1.7 s |
+| 3 | `torsiz flash --bits 6 --fs 1.1:2.1 --ids 2u` (63 taps) | | 12.5 s |
+
+Most of the old time was the window of equation 5.5: under cProfile, 12.1 s of 15.7 s for tap 8, in
+2.7 million table reads of one device's VDS by bisection.
+
 ## CI after the venv set-up
 
 Two runs of `bash .ci/run` on clean clones of the commit "The two locked forms of q4, set-up in a
