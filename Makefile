@@ -17,14 +17,12 @@ PYTHON := $(VENV)/bin/python
 TORSIZ := PYTHONPATH=src $(PYTHON) -m torsiz
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CMP := build/cmp_tap08
-CMP_SIZES := $(CMP)/sizes.yaml
 TABLES := build/tables/tt_m40C.npz build/tables/tt_27C.npz build/tables/tt_85C.npz
 TOOL := $(wildcard src/torsiz/*.py src/torsiz/layout/*.py src/torsiz/templates/*.j2 src/torsiz/kits/*.yaml)
 
-.PHONY: all venv tables cmp rebuild-cmp designs test pytest signoff-cmp signoff-q4 clean
+.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-q4 clean
 
-all: cmp
+all: slices
 
 venv: $(VENV_READY)
 
@@ -42,47 +40,58 @@ tables: | $(VENV_READY)
 $(TABLES) &: | $(VENV_READY)
 	$(CHAR)
 
-# cmp_tap08: trip 1.600 V (tap 8) with 2 uA, unit length 1 um
-$(CMP_SIZES): $(TABLES) $(TOOL) | $(VENV_READY)
-	$(TORSIZ) inverter --vm 1.6 --ids 2u --l 1u --cell cmp_tap08 --tap 8 -o $@ > /dev/null
+# The 15 comparator slices of q4, each with its latch
+Q4 := build/q4
+Q4_SIZES := $(Q4)/sizes.yaml
+FLASH := --bits 4 --fs 1.1:2.1 --ids 2u --l 1u
 
-cmp: build/gds/cmp_tap08_inv.gds build/gds/cmp_tap08.gds
+$(Q4_SIZES): $(TABLES) $(TOOL) | $(VENV_READY)
+	$(TORSIZ) flash $(FLASH) -o $@ > /dev/null
 
-$(CMP)/spice/cmp_tap08.spice: $(CMP_SIZES) $(TOOL) | $(VENV_READY)
-	$(TORSIZ) render $(CMP_SIZES) -o $(CMP) > /dev/null
+$(Q4)/render.done: $(Q4_SIZES) $(TOOL) | $(VENV_READY)
+	rm -rf $(Q4)/spice $(Q4)/benches
+	$(TORSIZ) render $(Q4_SIZES) -o $(Q4) > /dev/null
+	touch $@
 
-$(CMP)/layout/cmp_tap08.tcl: $(CMP_SIZES) $(TOOL) | $(VENV_READY)
-	$(TORSIZ) layout $(CMP_SIZES) -o $(CMP) > /dev/null
+$(Q4)/layout.done: $(Q4_SIZES) $(TOOL) | $(VENV_READY)
+	rm -rf $(Q4)/layout
+	$(TORSIZ) layout $(Q4_SIZES) -o $(Q4) > /dev/null
+	touch $@
 
-# Magic writes build/mag/CELL.mag and build/gds/CELL.gds; the comparator reads its inverter's .mag.
-build/gds/cmp_tap08_inv.gds: $(CMP)/layout/cmp_tap08.tcl
+$(Q4)/slices.toml: $(Q4_SIZES) signoff/slices.py | $(VENV_READY)
+	$(PYTHON) signoff/slices.py $(Q4_SIZES) > $@
+
+# Magic runs the inverters and the latch first, then the slices that read their .mag, then the pair.
+$(Q4)/gds.done: $(Q4)/layout.done $(Q4)/render.done
 	mkdir -p build/mag build/gds build/logs
-	rm -f $@
-	$(MAGIC) $(CMP)/layout/cmp_tap08_inv.tcl > build/logs/magic_cmp_tap08_inv.log 2>&1 < /dev/null
-	test -s $@
+	for tcl in $(Q4)/layout/*_inv.tcl $$(ls $(Q4)/layout/*_shp.tcl 2>/dev/null) $(Q4)/layout/latch.tcl $(Q4)/layout/slice[0-9][0-9].tcl $(Q4)/layout/slice_pair.tcl; do \
+	  cell=$$(basename $$tcl .tcl); rm -f build/gds/$$cell.gds; \
+	  $(MAGIC) $$tcl > build/logs/magic_$$cell.log 2>&1 < /dev/null; \
+	  test -s build/gds/$$cell.gds || { echo "make: Magic wrote no build/gds/$$cell.gds (build/logs/magic_$$cell.log)"; exit 1; }; \
+	done
+	touch $@
 
-build/gds/cmp_tap08.gds: $(CMP)/layout/cmp_tap08.tcl build/gds/cmp_tap08_inv.gds $(CMP)/spice/cmp_tap08.spice
-	rm -f $@
-	$(MAGIC) $(CMP)/layout/cmp_tap08.tcl > build/logs/magic_cmp_tap08.log 2>&1 < /dev/null
-	test -s $@
+slices: $(Q4)/gds.done $(Q4)/slices.toml
 
 # A fault's build remakes everything downstream of its patch, never the venv or the tables.
 KEEP := -o $(VENV_READY) $(addprefix -o ,$(TABLES))
-rebuild-cmp:
-	$(MAKE) -B $(KEEP) cmp
+rebuild-q4:
+	$(MAKE) -B $(KEEP) slices
 
-designs: $(CMP)/spice/cmp_tap08.spice $(CMP)/layout/cmp_tap08.tcl
-	rm -rf designs/cmp_tap08
-	mkdir -p designs/cmp_tap08
-	cp -r $(CMP_SIZES) $(CMP)/spice $(CMP)/benches $(CMP)/layout designs/cmp_tap08/
+# Copies the fresh views into designs/q4 and signoff/slices.toml (commit them).
+designs: $(Q4)/render.done $(Q4)/layout.done $(Q4)/slices.toml
+	rm -rf designs/q4
+	mkdir -p designs/q4
+	cp -r $(Q4_SIZES) $(Q4)/spice $(Q4)/benches $(Q4)/layout designs/q4/
+	cp $(Q4)/slices.toml signoff/slices.toml
 
 pytest: tables
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
-signoff-cmp: cmp
+signoff-slices: slices
 	mkdir -p build/logs
-	signoff run signoff/cmp.toml | tee build/logs/signoff_cmp.txt
-	tail -n 1 build/logs/signoff_cmp.txt | grep -q '^SIGNOFF PASS'
+	signoff run signoff/slices.toml | tee build/logs/signoff_slices.txt
+	tail -n 1 build/logs/signoff_slices.txt | grep -q '^SIGNOFF PASS'
 
 # q4 is not built yet: its short form must end SIGNOFF OPEN, every open item on signoff/pending.
 signoff-q4:
@@ -90,7 +99,7 @@ signoff-q4:
 	signoff run signoff/q4.toml | tee build/logs/signoff_q4.txt
 	tail -n 1 build/logs/signoff_q4.txt | grep -q '^SIGNOFF OPEN'
 
-test: pytest signoff-cmp signoff-q4
+test: pytest signoff-slices signoff-q4
 
 clean:
 	rm -rf build

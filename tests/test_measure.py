@@ -7,6 +7,7 @@ import pytest
 
 from torsiz import measure
 from torsiz.errors import MeasureError
+from conftest import CASES
 
 HEADER = " v-sweep v(vin) v(q) v(out) v(vdd) i(vdd)\n"
 
@@ -170,3 +171,219 @@ def test_predicted_post_exits_1_without_the_point(tmp_path, cmp_sizes_text, monk
     assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 0
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 1
+
+
+# Slices
+
+SLICE_HEADER = " v-sweep v(vin) v(q) v(t) v(vdd) i(vdd)\n"
+
+
+def slice_file(tmp_path, vin, q, t, vdd=3.3, i=None, header=SLICE_HEADER):
+    i = np.full(len(vin), -1e-6) if i is None else i
+    rows = [f"{k:e} {a:e} {b:e} {c:e} {vdd:e} {d:e}" for k, (a, b, c, d) in enumerate(zip(vin, q, t, i))]
+    path = tmp_path / "trip.dat"
+    path.write_text(header + "\n".join(rows) + "\n")
+    return path
+
+
+def latch_of(vin, trip, vdd=3.3):
+    """T of a slice whose latch follows the sharpener: high above trip."""
+    return np.where(vin > trip, vdd, 0.0)
+
+
+@pytest.fixture
+def slices_yaml(tmp_path):
+    """tests/cases/slices.yaml; slice08's tap is 1.6 V."""
+    path = tmp_path / "slices.yaml"
+    path.write_text((CASES / "slices.yaml").read_text())
+    return path
+
+
+def test_slice_reads_both_trips_and_the_tap_error(tmp_path, slices_yaml):
+    vin = np.linspace(0, 3.3, 6601)
+    i = -1e-6 * (1 + vin)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.61), latch_of(vin, 1.61262), i=i)
+    figures = measure.slice_trip(data, slices_yaml, "slice08")
+    assert figures["q_trip_v"] == pytest.approx(1.61, abs=1e-6)
+    assert figures["tap_error_lsb"] == pytest.approx(0.01 / 0.0625, rel=1e-4)
+    # T steps between the points at 1.6125 V and 1.613 V: the crossing is their middle
+    assert figures["t_trip_v"] == pytest.approx(1.61275, abs=1e-6)
+    assert figures["trip_gap_mv"] == pytest.approx(2.75, abs=1e-3)
+    assert figures["i_cell_trip_ua"] == pytest.approx(2.61, rel=1e-4)
+
+
+@pytest.mark.parametrize("q_trip, error_lsb", [(1.6 - 0.0625 * 0.26, 0.26), (1.6 + 0.0625 * 0.24, 0.24)])
+def test_slice_tap_error_both_senses_about_a_quarter_lsb(tmp_path, slices_yaml, q_trip, error_lsb):
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, q_trip), latch_of(vin, q_trip))
+    assert measure.slice_trip(data, slices_yaml, "slice08")["tap_error_lsb"] == pytest.approx(error_lsb, rel=1e-3)
+
+
+@pytest.mark.parametrize("t_trip, gap_mv", [(1.55012, 49.75), (1.65012, 50.25)])
+def test_slice_gap_both_orders(tmp_path, slices_yaml, t_trip, gap_mv):
+    """T steps between sweep points 0.5 mV apart and crosses at their middle, below and above the Q trip."""
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, t_trip))
+    assert measure.slice_trip(data, slices_yaml, "slice08")["trip_gap_mv"] == pytest.approx(gap_mv, abs=1e-6)
+
+
+def test_slice_lsb_comes_from_the_sizes_file(tmp_path, slices_yaml):
+    slices_yaml.write_text(slices_yaml.read_text().replace("lsb_v: 0.0625", "lsb_v: 0.125"))
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.625), latch_of(vin, 1.625))
+    assert measure.slice_trip(data, slices_yaml, "slice08")["tap_error_lsb"] == pytest.approx(0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("  lsb_v: 0.0625\n", ""), "no flash.lsb_v"),
+    (lambda text: text.replace("lsb_v: 0.0625", "lsb_v: 0"), "no flash.lsb_v"),
+    (lambda text: text.replace("lsb_v: 0.0625", "lsb_v: wide"), "no flash.lsb_v"),
+    (lambda text: text.replace("kind: slice", "kind: buffer"), "is not a cell kind"),
+])
+def test_slice_bad_sizes_fail(tmp_path, slices_yaml, edit, says):
+    slices_yaml.write_text(edit(slices_yaml.read_text()))
+    vin = np.linspace(0, 3.3, 331)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6))
+    with pytest.raises(MeasureError, match=says):
+        measure.slice_trip(data, slices_yaml, "slice08")
+
+
+def test_slice_without_flash_fails(tmp_path, slices_yaml):
+    text = slices_yaml.read_text()
+    start, end = text.index("flash:"), text.index("latch:")
+    slices_yaml.write_text(text[:start] + text[end:])
+    vin = np.linspace(0, 3.3, 331)
+    with pytest.raises(MeasureError, match="no flash.lsb_v"):
+        measure.slice_trip(slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6)), slices_yaml, "slice08")
+
+
+def test_slice_unknown_cell_fails(tmp_path, slices_yaml):
+    vin = np.linspace(0, 3.3, 331)
+    with pytest.raises(MeasureError, match="no cell slice09"):
+        measure.slice_trip(slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6)), slices_yaml, "slice09")
+
+
+@pytest.mark.parametrize("q, t, says", [
+    (lambda vin: np.full(len(vin), 3.4), lambda vin: latch_of(vin, 1.6), "never crosses"),
+    (lambda vin: ideal(vin, 1.6), lambda vin: np.zeros(len(vin)), "never crosses 1.65"),
+])
+def test_slice_level_never_crossed_fails(tmp_path, slices_yaml, q, t, says):
+    vin = np.linspace(0, 3.3, 331)
+    with pytest.raises(MeasureError, match=says):
+        measure.slice_trip(slice_file(tmp_path, vin, q(vin), t(vin)), slices_yaml, "slice08")
+
+
+@pytest.mark.parametrize("text, says", [
+    (SLICE_HEADER + "0 0 3.3 0 3.3 0\n1 1 0 t 3.3 0\n", "not a number"),
+    (SLICE_HEADER.replace("v(t)", "v(out)") + "0 0 3.3 0 3.3 0\n1 1 0 3.3 3.3 0\n", "no column v(t)"),
+    (SLICE_HEADER + "0 0 3.3 0 3.3 0\n", "1 sweep points"),
+])
+def test_garbled_slice_file_fails(tmp_path, slices_yaml, text, says):
+    path = tmp_path / "trip.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=re.escape(says)):
+        measure.slice_trip(path, slices_yaml, "slice08")
+
+
+def test_slice_post_exit_codes(tmp_path, slices_yaml, monkeypatch, capsys):
+    vin = np.linspace(0, 3.3, 331)
+    slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["slice", str(slices_yaml), "slice08"]) == 0
+    out = capsys.readouterr().out
+    assert [line.split(" = ")[0] for line in out.splitlines()] == [
+        "q_trip_v", "t_trip_v", "tap_error_lsb", "trip_gap_mv", "i_cell_trip_ua"]
+    assert measure.main(["slice", str(slices_yaml), "slice08", str(tmp_path / "absent.dat")]) == 1
+    err = capsys.readouterr().err
+    assert "no such file" in err and len(err.strip().splitlines()) == 1
+    assert measure.main(["slice", str(slices_yaml)]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert measure.main(["slice", str(slices_yaml), "slice08"]) == 2
+
+
+def test_predicted_reads_a_slice_trip_file(tmp_path, slices_yaml):
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6))
+    figures = measure.predicted(data, slices_yaml, "slice08", "tt", 3.3, 27.0)
+    assert figures["predicted_v"] == pytest.approx(1.601223)
+    assert figures["trip_error_lsb"] == pytest.approx(0.001223 / 0.0625, rel=1e-3)
+
+
+# Hold
+
+def hold_file(tmp_path, th=(3.3, 3.3), tl=(0.0, 0.0), vdd=3.3, extra=""):
+    path = tmp_path / "hold.dat"
+    path.write_text(f"th_min = {th[0]:e}\nth_max = {th[1]:e}\ntl_min = {tl[0]:e}\ntl_max = {tl[1]:e}\nvdd_v = {vdd:e}\n" + extra)
+    return path
+
+
+@pytest.mark.parametrize("th, tl, high, low", [
+    ((3.0, 3.3), (0.0, 0.1), 0.3 / 3.3, 0.1 / 3.3),      # the high copy is worse
+    ((3.2, 3.3), (0.0, 0.3), 0.1 / 3.3, 0.3 / 3.3),      # the low copy is worse
+    ((3.3, 3.5), (-0.4, 0.0), 0.2 / 3.3, 0.4 / 3.3),     # beyond the rails counts too
+])
+def test_hold_takes_the_worst_copy(tmp_path, th, tl, high, low):
+    figures = measure.hold(hold_file(tmp_path, th, tl))
+    assert figures["hold_error_high_frac"] == pytest.approx(high)
+    assert figures["hold_error_low_frac"] == pytest.approx(low)
+    assert figures["hold_error_frac"] == pytest.approx(max(high, low))
+
+
+@pytest.mark.parametrize("th_min, over", [(3.3 * 0.9 - 1e-3, True), (3.3 * 0.9 + 1e-3, False)])
+def test_hold_about_the_limit(tmp_path, th_min, over):
+    assert (measure.hold(hold_file(tmp_path, (th_min, 3.3)))["hold_error_frac"] > 0.1) is over
+
+
+@pytest.mark.parametrize("text, says", [
+    ("th_min = 3.3\nth_max = 3.3\ntl_min = 0\ntl_max = 0\n", "no value of vdd_v"),
+    ("th_min = 3.3\nth_max = 3.3\ntl_min = 0\ntl_max = low\nvdd_v = 3.3\n", "tl_max is not a number"),
+    ("th_min = 3.3\nth_max = 3.3\ntl_min = 0\ntl_max = 0\nvdd_v = 0\n", "not a supply"),
+    ("th_min = 3.3\nth_max = 3.3\ntl_min = 0\ntl_max = 0\nvdd_v = 3.3\nError: measure failed\n", "unparsed line"),
+])
+def test_garbled_hold_file_fails(tmp_path, text, says):
+    path = tmp_path / "hold.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=says):
+        measure.hold(path)
+
+
+def test_hold_post_exit_codes(tmp_path, capsys):
+    assert measure.main(["hold", str(hold_file(tmp_path))]) == 0
+    assert "hold_error_frac = 0.000000e+00" in capsys.readouterr().out
+    assert measure.main(["hold", str(tmp_path / "absent.dat")]) == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+# Latch
+
+@pytest.mark.parametrize("one, zero, worst", [(-2e-11, -5e-11, 0.05), (-5e-11, -2e-11, 0.05), (-1.01e-9, -1e-12, 1.01)])
+def test_latch_takes_the_larger_state(tmp_path, one, zero, worst):
+    path = tmp_path / "latch.dat"
+    path.write_text(f"i_hold1 = {one:e}\ni_hold0 = {zero:e}\n")
+    assert measure.latch(path)["i_hold_na"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("i_hold1 = -1e-12\n", "no value of i_hold0"),
+    ("i_hold1 = -1e-12\ni_hold0 = nan\n", "not finite"),
+    ("i_hold1 = -1e-12\ni_hold0 = -1e-12\ni_off = 0\n", "unparsed line"),
+])
+def test_garbled_latch_file_fails(tmp_path, text, says):
+    path = tmp_path / "latch.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=says):
+        measure.latch(path)
+
+
+def test_latch_post_missing_file_exit_1(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["latch"]) == 1
+    assert "latch.dat: no such file" in capsys.readouterr().err
+
+
+def test_off_reads_a_slice_off_file(tmp_path):
+    """The slice's off bench prints the comparator's three names: the worst of three unequal copies."""
+    path = tmp_path / "off.dat"
+    path.write_text("i_vin0 = -5.38e-11\ni_vtap = -7.59e-11\ni_vvdd = -2.79e-11\n")
+    assert measure.main(["off", str(path)]) == 0
+    assert measure.off(path)["i_off_na"] == pytest.approx(0.0759)

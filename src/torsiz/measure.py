@@ -1,28 +1,6 @@
-"""Measurements on bench output, and the post scripts of the benches.
-
-    python3 -m torsiz.measure trip [FILE]    reads trip.dat (default: $SIGNOFF_DIR/trip.dat) and prints
-        q_trip_v        VIN where Q crosses VIN, interpolated between sweep points
-        out_trip_v      VIN where OUT crosses VDD/2, interpolated
-        trip_gap_mv     |out_trip_v - q_trip_v|, in mV
-        i_cell_trip_ua  supply current of the comparator at the Q trip, in uA
-    python3 -m torsiz.measure itrip [FILE]   reads itrip.dat and prints
-        inv_trip_v      VIN where OUT crosses VIN
-        i_trip_ua       supply current there, in uA: the current through the inverter at its trip
-    python3 -m torsiz.measure predicted SIZES CELL [FILE]
-                                             reads trip.dat and the sizes file, and prints
-        q_trip_v        VIN where Q crosses VIN
-        predicted_v     the solver's prediction of that trip for this supply and temperature (tt only;
-                        from SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP); a missing one fails
-        trip_error_lsb  |q_trip_v - predicted_v| in LSB of 62.5 mV
-    python3 -m torsiz.measure off [FILE]     reads off.dat ("name = value" lines of i_vin0, i_vtap,
-                                             i_vvdd: the current into each copy's supply source) and prints
-        i_off_na        the largest supply current of the three, in nA
-
-The files are ngspice `wrdata` output with `wr_singlescale` and `wr_vecnames`: a header line of
-vector names, then one row of numbers per sweep point. A missing file, a missing column, an unparsed
-line, fewer than two points, a sweep that does not rise, or a level that is never crossed raises
-MeasureError; the command then prints one line on stderr and exits 1, so the run fails.
-"""
+"""Measurements on bench output, and the post scripts of the benches (python3 -m torsiz.measure POST).
+A post reads what its bench wrote, prints "name = value" lines and exits 1 with one line on stderr
+when a file is missing or garbled or a level is never crossed."""
 
 import os
 import sys
@@ -90,15 +68,50 @@ def at_index(values, index):
     return float(values[i] + frac * (values[i + 1] - values[i]))
 
 
+def _q_trip(d):
+    """(VIN where Q crosses VIN, fractional index there)."""
+    return crossing(d["v(vin)"], d["v(q)"] - d["v(vin)"])
+
+
 def trip(path):
     d = read_wrdata(path, ["v(vin)", "v(q)", "v(out)", "v(vdd)", "i(vdd)"])
-    vin = d["v(vin)"]
-    q_trip, q_index = crossing(vin, d["v(q)"] - vin)
-    out_trip, _ = crossing(vin, d["v(out)"], float(np.median(d["v(vdd)"])) / 2)
+    q_trip, q_index = _q_trip(d)
+    out_trip, _ = crossing(d["v(vin)"], d["v(out)"], float(np.median(d["v(vdd)"])) / 2)
     return {
         "q_trip_v": q_trip,
         "out_trip_v": out_trip,
         "trip_gap_mv": abs(out_trip - q_trip) * 1e3,
+        "i_cell_trip_ua": -at_index(d["i(vdd)"], q_index) * 1e6,
+    }
+
+
+def _cell(sizes_path, cell_name):
+    """(sizes, cell) from a sizes file; a bad file or a missing cell raises MeasureError."""
+    from . import sizes as sz
+    from .errors import InputError
+    try:
+        sizes = sz.load(sizes_path)
+    except InputError as error:
+        raise MeasureError(str(error)) from None
+    if cell_name not in sizes["cells"]:
+        raise MeasureError(f"{sizes_path}: no cell {cell_name}")
+    return sizes, sizes["cells"][cell_name]
+
+
+def slice_trip(path, sizes_path, cell_name):
+    """The slice's trips against its tap, in the LSB of the sizes file's flash request."""
+    sizes, cell = _cell(sizes_path, cell_name)
+    lsb = sizes.get("flash", {}).get("lsb_v")
+    if isinstance(lsb, bool) or not isinstance(lsb, (int, float)) or not lsb > 0:
+        raise MeasureError(f"{sizes_path}: no flash.lsb_v, a positive number, to give the tap error in LSB")
+    d = read_wrdata(path, ["v(vin)", "v(q)", "v(t)", "v(vdd)", "i(vdd)"])
+    q_trip, q_index = _q_trip(d)
+    t_trip, _ = crossing(d["v(vin)"], d["v(t)"], float(np.median(d["v(vdd)"])) / 2)
+    return {
+        "q_trip_v": q_trip,
+        "t_trip_v": t_trip,
+        "tap_error_lsb": abs(q_trip - cell["target"]["vm_v"]) / lsb,
+        "trip_gap_mv": abs(t_trip - q_trip) * 1e3,
         "i_cell_trip_ua": -at_index(d["i(vdd)"], q_index) * 1e6,
     }
 
@@ -149,25 +162,53 @@ LSB_V = (2.1 - 1.1) / 16
 
 
 def predicted(path, sizes_path, cell_name, process, vdd_v, temp_c):
-    """The Q trip of trip.dat against the solver's prediction for (process, vdd_v, temp_c)."""
+    """The Q trip of a comparator's or a slice's trip.dat against the solver's prediction for (process, vdd_v, temp_c)."""
     from . import sizes as sz
-    from .errors import InputError
-    try:
-        cell = sz.load(sizes_path)["cells"].get(cell_name)
-    except InputError as error:
-        raise MeasureError(str(error)) from None
-    if cell is None:
-        raise MeasureError(f"{sizes_path}: no cell {cell_name}")
+    _, cell = _cell(sizes_path, cell_name)
     item = sz.prediction(cell, vdd_v, temp_c) if process == "tt" else None
     if item is None:
         raise MeasureError(f"{sizes_path}: {cell_name} has no prediction for {process}, {vdd_v:g} V, {temp_c:g} C")
-    q_trip = trip(path)["q_trip_v"]
+    q_trip = _q_trip(read_wrdata(path, ["v(vin)", "v(q)"]))[0]
     return {"q_trip_v": q_trip, "predicted_v": item["vm_v"], "trip_error_lsb": abs(q_trip - item["vm_v"]) / LSB_V}
 
 
+HOLD_VALUES = ("th_min", "th_max", "tl_min", "tl_max", "vdd_v")
+
+
+def hold(path):
+    """The worst distance of T from its rail over the hold, as a share of VDD: copy H holds VDD, copy L 0 V."""
+    values = read_values(path, HOLD_VALUES)
+    vdd = values["vdd_v"]
+    if not vdd > 0:
+        raise MeasureError(f"{path}: vdd_v is {vdd:g}, not a supply")
+    high = max(abs(values["th_min"] - vdd), abs(values["th_max"] - vdd)) / vdd
+    low = max(abs(values["tl_min"]), abs(values["tl_max"])) / vdd
+    return {"hold_error_frac": max(high, low), "hold_error_high_frac": high, "hold_error_low_frac": low}
+
+
+LATCH_STATES = ("i_hold1", "i_hold0")
+
+
+def latch(path):
+    """The larger supply current of the latch holding a 1 or a 0, in nA."""
+    values = read_values(path, LATCH_STATES)
+    return {"i_hold_na": max(-values[name] for name in LATCH_STATES) * 1e9}
+
+
+class _Usage(Exception):
+    """A post called without what it needs: exit 2."""
+
+
+def _signoff_file(argv, default):
+    """The FILE argument, else the default file in $SIGNOFF_DIR."""
+    if argv:
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / default
+    raise _Usage("give FILE, or run as a signoff post with SIGNOFF_DIR set")
+
+
 def _predicted_post(argv):
-    if len(argv) not in (2, 3):
-        raise MeasureError("predicted needs SIZES CELL [FILE]")
     try:
         process, vdd, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
@@ -176,22 +217,28 @@ def _predicted_post(argv):
     return predicted(data, argv[0], argv[1], process, vdd, temp)
 
 
-POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat")}
+def _slice_post(argv):
+    return slice_trip(_signoff_file(argv[2:], "trip.dat"), argv[0], argv[1])
+
+
+POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat"),
+         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat")}
+SIZED_POSTS = {"predicted": _predicted_post, "slice": _slice_post}
+USAGE = (f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | {{{','.join(SIZED_POSTS)}}} SIZES CELL [FILE]")
 
 
 def _figures(argv):
     """The figures of the post named by argv[0]. Usage errors raise SystemExit(2), measures MeasureError."""
-    if argv[:1] == ["predicted"]:
-        return _predicted_post(argv[1:])
-    if not argv or argv[0] not in POSTS or len(argv) > 2:
-        print(f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | predicted SIZES CELL [FILE]", file=sys.stderr)
-        raise SystemExit(2)
-    function, default = POSTS[argv[0]]
-    if len(argv) == 2:
-        return function(Path(argv[1]))
-    if os.environ.get("SIGNOFF_DIR"):
-        return function(Path(os.environ["SIGNOFF_DIR"]) / default)
-    print(f"torsiz.measure {argv[0]}: give FILE, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
+    try:
+        if argv[:1] and argv[0] in SIZED_POSTS and len(argv) in (3, 4):
+            return SIZED_POSTS[argv[0]](argv[1:])
+        if argv[:1] and argv[0] in POSTS and len(argv) <= 2:
+            function, default = POSTS[argv[0]]
+            return function(_signoff_file(argv[1:], default))
+    except _Usage as usage:
+        print(f"torsiz.measure {argv[0]}: {usage}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(USAGE, file=sys.stderr)
     raise SystemExit(2)
 
 

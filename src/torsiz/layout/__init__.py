@@ -1,10 +1,8 @@
-"""Magic Tcl writers for torsiz's cells (architecture.md, section 3 "Layout").
-
-inverter_tcl(cell, inv): the clocked inverter, drawn as paint.
-comparator_tcl(cell, first, second): two clocked inverters side by side, routed on metal2/metal3.
-"""
+"""Magic Tcl writers for torsiz's cells."""
 
 from .comparator import comparator_tcl
 from .inverter import inverter_tcl
+from .latch import latch_tcl
+from .slice import pair_tcl, plan, slice_tcl
 
-__all__ = ["inverter_tcl", "comparator_tcl"]
+__all__ = ["inverter_tcl", "comparator_tcl", "latch_tcl", "plan", "slice_tcl", "pair_tcl"]

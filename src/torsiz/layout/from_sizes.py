@@ -1,9 +1,4 @@
-"""`torsiz layout SIZES -o DIR`: the Magic Tcl of every cell of a sizes file.
-
-Writes DIR/layout/CELL_inv.tcl (and CELL_shp.tcl, a sharpener of other sizes) and DIR/layout/CELL.tcl.
-Run from the project's root, each script saves build/mag/CELL.mag and writes build/gds/CELL.gds;
-the comparator's script reads its inverters' .mag, so it runs after them (the Makefile's order).
-"""
+"""`torsiz layout SIZES -o DIR`: the Magic Tcl of every cell of a sizes file, under DIR/layout."""
 
 from pathlib import Path
 
@@ -11,18 +6,45 @@ from .. import sizes as sz
 from ..errors import InputError
 from .comparator import comparator_tcl
 from .inverter import inverter_tcl
+from .latch import latch_tcl
+from .slice import pair_tcl, plan, slice_tcl
+
+# Run order in Magic: CELL_inv, CELL_shp and latch first, then each comparator or slice CELL, then slice_pair.
 
 
 def files(sizes):
-    """{relative path: text} of every Tcl script for a validated sizes mapping."""
-    out = {}
+    """{relative path: text} of every Tcl script for a validated sizes mapping, in the order Magic runs them."""
+    cells, placed, slices = {}, {}, {}
     for name, cell in sizes["cells"].items():
         for inv_name, inv in sz.inverter_cells(name, cell).items():
             try:
-                out[f"layout/{inv_name}.tcl"] = inverter_tcl(inv_name, inv)
+                cells[f"layout/{inv_name}.tcl"] = inverter_tcl(inv_name, inv)
             except ValueError as error:
                 raise InputError(f"cells.{name}: {error}") from None
-        out[f"layout/{name}.tcl"] = comparator_tcl(name, f"{name}_inv", sz.sharpener_cell(name, cell))
+        second = sz.sharpener_cell(name, cell)
+        if cell["kind"] == "slice":
+            sharpener = cell["quantizer"] if cell["sharpener"] == "same" else cell["sharpener"]
+            slices[name] = ((f"{name}_inv", cell["quantizer"]), (second, sharpener))
+        else:
+            placed[f"layout/{name}.tcl"] = comparator_tcl(name, f"{name}_inv", second)
+    if not slices:
+        return cells | placed
+
+    if not isinstance(sizes.get("latch"), dict):
+        raise InputError("sizes: the slices need the latch's sizes (the top-level mapping latch)")
+    if sz.PAIR_CELL in sizes["cells"]:
+        raise InputError(f"sizes: the cell name {sz.PAIR_CELL!r} belongs to the pair of slices")
+    try:
+        cells[f"layout/{sz.LATCH_CELL}.tcl"] = latch_tcl(sz.LATCH_CELL, sizes["latch"])
+        floor = plan(slices, sizes["latch"], sz.LATCH_CELL)
+    except ValueError as error:
+        raise InputError(str(error)) from None
+    for name in slices:
+        placed[f"layout/{name}.tcl"] = slice_tcl(name, floor)
+    out = cells | placed
+    if len(slices) >= 2:
+        narrow, wide = sz.pair_slices(sizes)
+        out[f"layout/{sz.PAIR_CELL}.tcl"] = pair_tcl(sz.PAIR_CELL, narrow, wide, floor)
     return out
 
 

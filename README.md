@@ -8,7 +8,7 @@ Tcl, and renders the benches that sign them off.
 
 From a fresh clone, two commands do all the set-up:
 
-    make          # sizes, renders and lays out the default design, cmp_tap08, and builds its GDS
+    make          # sizes, renders and lays out the default design, q4's 15 comparator slices, and builds their GDS
     make test     # the unit tests and the sign-off runs below
 
 Every target that needs Python first makes a virtual environment in build/venv (`python3 -m venv`)
@@ -22,11 +22,11 @@ and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
 `make test` runs, in order:
 1. `make tables`, then pytest: the unit tests, and the tables against a direct ngspice operating
    point at four points off the grid.
-2. `make cmp`: sizes, renders and lays out cmp_tap08, the clocked comparator of tap 8, and builds
-   build/gds/cmp_tap08_inv.gds and build/gds/cmp_tap08.gds in Magic.
-3. `signoff run signoff/cmp.toml`: DRC, LVS, extraction, the cell's rows over 5 processes,
-   3 supplies and 3 temperatures, and the fault "Wn and Wp swapped in the solver's output".
-   It must end in SIGNOFF PASS.
+2. `make slices`: sizes the 15 slices of q4 with `torsiz flash`, renders and lays them out, and
+   builds build/gds/*.gds in Magic (the same as `make`).
+3. `signoff run signoff/slices.toml`: DRC, LVS and extraction of every slice, its quantization
+   inverter, the latch and a strip of two slices; each slice's rows on the extracted layout; and the
+   fault "Wn and Wp swapped in the solver's output". It must end in SIGNOFF PASS.
 4. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
    specification. q4 is not built yet, so it must end in SIGNOFF OPEN, with every open item on
    signoff/pending.
@@ -73,12 +73,15 @@ current at that length and the least length for that current.
 
     torsiz render SIZES -o DIR
 
-writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.sp for every comparator.
+writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.sp for every comparator
+or slice: the DC trip, the current of the quantization inverter at its trip and the supply current
+with the clocks low; for a slice also the hold of its latch, and the latch's own hold current.
 
     torsiz layout SIZES -o DIR
 
 writes DIR/layout/CELL.tcl, the Magic Tcl of every cell. Run from the project's root, each script
-writes build/mag/CELL.mag and build/gds/CELL.gds (`make cmp` runs them).
+writes build/mag/CELL.mag and build/gds/CELL.gds (`make` runs them: inverters and the latch first,
+then the slices, then the strip of two slices, slice_pair).
 
 Every command refuses a supply outside 3.0 to 3.6 V (the thick oxide's 3.3 V +/- 10 %) and a
 temperature outside -40 to 125 C (the models' range) with exit 2: `char --temps`, `inverter --vdd`
@@ -88,13 +91,25 @@ and `--temp`, and a sizes file's target or predictions. Both ends are accepted. 
 render and layout exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
 the kit's model range), with one line naming the input and what is wrong, and leave no output file.
 
-The other commands of the plan (flash, verify, neuron) are not built yet; each stands on
-signoff/pending.
+    torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u [--l 1u] [--tables build/tables] -o SIZES
 
-## The cell cmp_tap08
+sizes the slices of a flash quantizer: the taps lie at 1.1 V + k x LSB, k = 1..15, with LSB =
+(2.1 - 1.1) V / 16 = 62.5 mV. Each quantization inverter is sized by the solver of `torsiz inverter`,
+so that its own DC trip is its tap with --ids through it at tt, 3.3 V, 27 C. SIZES holds every slice
+(sizes, the solved trip, current, A0 and window, and the 9 predictions at the tt points), the latch
+and the provenance of every table used. --bits runs from 2 to 6; the 6-bit quantizer is the next
+release's and is not signed off. A tap that the kit cannot reach exits 2, naming the tap, its voltage
+and the least current or length that would reach it, and no sizes file is left. The 15 taps take
+about 4 s on one core (doc/budget.md).
 
-Sizes: `torsiz inverter --vm 1.6 --ids 2u --l 1u --cell cmp_tap08 --tap 8` (the Makefile). The sizes
-file and rendered views are committed in designs/cmp_tap08 (sizes.yaml, spice, benches, layout), made
-by `make designs` and held equal to a fresh build by signoff's rebuilt check. The datasheet is
-doc/cmp_tap08.md. tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08", stays
-as the unit tests' input.
+The other commands of the plan (verify, neuron) are not built yet; each stands on signoff/pending.
+
+## The slices of q4
+
+Sizes: `torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u --l 1u` (the Makefile). The sizes file and the
+rendered views are committed in designs/q4 (sizes.yaml, spice, benches, layout) and the sign-off
+configuration in signoff/slices.toml (written by signoff/slices.py). `make designs` makes both, and
+signoff's rebuilt check holds them equal to a fresh build. The datasheet is doc/slices.md. Slice 8
+replaces cmp_tap08, the first comparator of tap 8, whose figures that still hold are kept in the study
+"Tap 8 over 45 PVT points". tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08",
+stays as the unit tests' input.

@@ -8,6 +8,8 @@ section 7).
 
 ## signoff run signoff/cmp.toml
 
+The configuration of cmp_tap08 was retired when slice08 replaced it; its runs stay here for the record.
+
 Runs of 2026-12-23 on the 8-core machine of this project: runs 1 to 3 at commit d896de4, the others on the tree each names.
 
 | # | run | cores (-j) | wall | group seconds printed by signoff |
@@ -23,6 +25,29 @@ Runs per sign-off:
 1. runs 1 to 3: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1;
 2. runs 4 and 5: as 1, and predict 9 and the fault's rebuild (make -B cmp) with its 9 predict runs;
 3. run 6 on: as 2, and 40 mismatch samples of trip.
+
+## signoff run signoff/slices.toml
+
+The 15 slices, their quantization inverters, the latch and the strip of two: 32 cells. Runs of
+2026-12-23, `taskset -c 0,1 signoff run signoff/slices.toml -j 2` on the 8-core machine, on the tree
+of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap08 retired" (runs 1 to
+3 on earlier states of that tree, which failed as the table says).
+
+| # | bench decks | wall | group seconds printed by signoff | verdict |
+|---|---|---|---|---|
+| 1 | off and hold start from 0 V (uic) | 163 s | drc 14, lvs 10, pex 10, spec 138, faults 24 | FAIL: off_current_10, "timestep too small" at the start |
+| 2 | as 1, supplies ramped up from 0 V | 163 s | as 1 | FAIL: hold_01 to 03, off_current_04 and 10 |
+| 3 | operating point at VIN = VDD/2, then VIN to its level; 20 ns step ceiling | 178 s | drc 15, spec 154, faults 22 | FAIL: off_current_03 and 05, "timestep too small" as VIN settled on the tap |
+| 4 | as 3, the off bench's copy at the tap held there from the start | 180 s | drc 15, lvs 11, pex 11, spec 156, faults 23 | PASS |
+
+Run 4 takes at most 360 core-seconds, within the 900 that the slices may use in CI. Runs per sign-off:
+trip 15 (tt 3.3 V 27 C), predict 135 (15 slices at the 9 tt points), itrip 15, off 15 (ff 3.6 V 85 C),
+hold 30 (ff 3.6 V 85 C and ss 3.0 V -40 C), latch_hold 1, and the fault's rebuild (`make rebuild-q4`)
+with the 9 predict runs of slice08.
+
+Seconds a run, measured on the schematic netlists of taps 1, 8 and 15 with ngspice alone, two runs at a
+time: trip 0.85 s (2,001 DC points at 5e-4 of VDD; at 1e-4 of VDD a run took 2.6 to 4.3 s and the Q trip
+moved by at most 31 uV), hold 1.04 s, off 0.94 s, itrip 0.32 s, latch_hold 0.1 s.
 
 ## Seconds per run and per point
 
@@ -69,7 +94,7 @@ the 8-core machine, 91 s in all):
 
 Seconds on one core (`taskset -c 3`) of the 8-core machine, 2026-12-23, with other work on other
 cores, before and after the solver's speed-up (the tree of the commit "torsiz flash: the 15 slices
-of q4"). "Before" is flash.py on the solver of the commit "Mend after reading the diff". About 1.2 s
+of q4 sized in one command, on a solver 30 times faster"). "Before" is flash.py on the solver of the commit "Mend after reading the diff". About 1.2 s
 of each "after" figure is the loading of the three tables. The figures of all 15 taps agree with the
 old solver's: equal sizes, trips within 24 nV, window edges within 0.24 uV, predictions within 39 nV,
 A0 within 5e-6 (tests/test_solve.py holds taps 1, 4, 8, 12 and 15 to tests/cases/flash_reference.json).
