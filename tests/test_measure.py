@@ -103,6 +103,8 @@ def test_itrip(tmp_path):
     (-3e-12, -1e-12, -2e-12, 3e-3),
     (-1e-12, -2e-12, -3e-12, 3e-3),
     (-2e-9, -1e-12, -1e-12, 2.0),
+    (-1e-12, 3e-12, -2e-12, 3e-3),
+    (3e-12, -1e-12, -2e-12, 3e-3),
 ])
 def test_off_takes_the_largest_supply_current(tmp_path, a, b, c, worst):
     path = tmp_path / "off.dat"

@@ -153,9 +153,10 @@ def read_values(path, names):
 
 
 def off(path):
-    """The largest supply current of the copies: ngspice gives the current into the source, so negated."""
+    """The largest supply current of the copies, in either direction. A copy can push a little current back
+    into its supply source (seen at ss, 3.6 V, -40 C), and that counts as much as a drawn one."""
     values = read_values(path, OFF_LEVELS)
-    return {"i_off_na": max(-values[name] for name in OFF_LEVELS) * 1e9}
+    return {"i_off_na": max(abs(values[name]) for name in OFF_LEVELS) * 1e9}
 
 
 LSB_V = (2.1 - 1.1) / 16

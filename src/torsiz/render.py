@@ -12,9 +12,9 @@ DC_STEP = 1e-4
 # The slices' DC benches run about 150 times a CI run, so they take the coarsest step that moves the
 # Q trip by less than 0.01 LSB against DC_STEP.
 SLICE_DC_STEP = 5e-4
-# Step ceiling of the slice off and hold benches: at 100 ns the off bench of the extracted slice03 stopped
-# on "timestep too small" while VIN moved at ff, 3.6 V, 85 C.
-HOLD_CEILING = "20n"
+# Step ceiling of the slice off and hold benches. The extracted slice03 stopped on "timestep too small"
+# at 100 ns while VIN moved (ff, 3.6 V, 85 C), and slice01 at 20 ns (sf, 3.0 V, -40 C).
+HOLD_CEILING = "10n"
 
 
 def _um(value):

@@ -39,8 +39,10 @@ of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap0
 | 2 | as 1, supplies ramped up from 0 V | 163 s | as 1 | FAIL: hold_01 to 03, off_current_04 and 10 |
 | 3 | operating point at VIN = VDD/2, then VIN to its level; 20 ns step ceiling | 178 s | drc 15, spec 154, faults 22 | FAIL: off_current_03 and 05, "timestep too small" as VIN settled on the tap |
 | 4 | as 3, the off bench's copy at the tap held there from the start | 180 s | drc 15, lvs 11, pex 11, spec 156, faults 23 | PASS |
+| 5 | as 4, with itl1 = 500 and a 10 ns step ceiling in off and hold (tree of the commit "Slices: off and hold benches converge at the corner crossings") | 217 s | drc 15, spec 190, faults 23 | PASS |
 
-Run 4 takes at most 360 core-seconds, within the 900 that the slices may use in CI. Runs per sign-off:
+Run 5 takes at most 434 core-seconds, within the 900 that the slices may use in CI. The study "The
+slices at the corner crossings" gives the reason for run 5's changes. Runs per sign-off:
 trip 15 (tt 3.3 V 27 C), predict 135 (15 slices at the 9 tt points), itrip 15, off 15 (ff 3.6 V 85 C),
 hold 30 (ff 3.6 V 85 C and ss 3.0 V -40 C), latch_hold 1, and the fault's rebuild (`make rebuild-q4`)
 with the 9 predict runs of slice08.
@@ -81,8 +83,10 @@ device points in about 21 s of one core. On CI's 2 cores `make tables` takes 6 r
 
 ## Transients of one comparator
 
-The study "Hold and clocked trip of cmp_tap08" (run of 2026-12-23, 129 ngspice runs, 3 at a time on
-the 8-core machine, 91 s in all):
+The study "Hold and clocked trip of cmp_tap08", its run on the tree of the commit "measure: one path
+for printing the figures of every post" (2026-12-23, 129 ngspice runs, 3 at a time on the 8-core
+machine, 91 s in all). The page now holds a rerun on slice08's netlist with 3 runs held to 2 cores
+(127 s), which gave the same figures and slower seconds.
 
 | # | run | seconds |
 |---|---|---|
