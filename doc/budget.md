@@ -39,7 +39,7 @@ of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap0
 | 2 | as 1, supplies ramped up from 0 V | 163 s | as 1 | FAIL: hold_01 to 03, off_current_04 and 10 |
 | 3 | operating point at VIN = VDD/2, then VIN to its level; 20 ns step ceiling | 178 s | drc 15, spec 154, faults 22 | FAIL: off_current_03 and 05, "timestep too small" as VIN settled on the tap |
 | 4 | as 3, the off bench's copy at the tap held there from the start | 180 s | drc 15, lvs 11, pex 11, spec 156, faults 23 | PASS |
-| 5 | as 4, with itl1 = 500 and a 10 ns step ceiling in off and hold (tree of the commit "Slices: off and hold benches converge at the corner crossings") | 217 s | drc 15, spec 190, faults 23 | PASS |
+| 5 | as 4, with itl1 = 500 and a 10 ns step ceiling in off and hold (tree of the commit "Slices: off and hold benches converge at the corner crossings") | 217 s | drc 13, lvs 10, pex 10, spec 193, faults 23 | PASS |
 
 Run 5 takes at most 434 core-seconds, within the 900 that the slices may use in CI. The study "The
 slices at the corner crossings" gives the reason for run 5's changes. Runs per sign-off:
