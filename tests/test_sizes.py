@@ -115,3 +115,27 @@ def test_write_atomic_leaves_nothing_on_error(tmp_path):
     with pytest.raises(TypeError):
         sizes.write_atomic(tmp_path / "out.txt", 42)
     assert list(tmp_path.iterdir()) == []
+
+
+def _slices(*widths):
+    """A validated-form mapping of slices whose quantizers have the given (Wn, Wp), taps in order."""
+    cells = {}
+    for tap, (wn, wp) in enumerate(widths, start=1):
+        cells[f"slice{tap:02d}"] = {"kind": "slice", "tap": tap,
+                                     "quantizer": {"n": {"w_um": wn, "stack": 2}, "p": {"w_um": wp, "stack": 2}}}
+    return {"cells": cells}
+
+
+@pytest.mark.parametrize("widths, pair", [
+    (((0.3, 0.4), (0.5, 0.3)), ("slice01", "slice02")),
+    (((0.5, 0.3), (0.3, 0.4)), ("slice02", "slice01")),
+    (((0.3, 0.35), (0.45, 0.3), (0.3, 0.32)), ("slice03", "slice02")),
+    (((0.3, 0.3), (0.3, 0.3), (0.3, 0.3)), ("slice01", "slice02")),
+])
+def test_pair_takes_the_narrowest_and_the_widest(widths, pair):
+    assert sizes.pair_slices(_slices(*widths)) == pair
+
+
+def test_pair_needs_two_slices():
+    with pytest.raises(InputError, match="two slices"):
+        sizes.pair_slices(_slices((0.3, 0.3)))
