@@ -114,17 +114,20 @@ Most of the old time was the window of equation 5.5: under cProfile, 12.1 s of 1
 
 ## CI after the venv set-up
 
-Two runs of `bash .ci/run` on clean clones of the commit "The two locked forms of q4, set-up in a
-venv, supply and temperature ranges, doc/ with the review table" (2026-12-23, 8-core machine), each
-with an empty HOME and a read-only copy of shared/ beside the clone. Run 2 was held to cores 0 and 1
-while other work ran on cores 2 to 7.
+Runs of `bash .ci/run` on clean clones (2026-12-23, 8-core machine), each with an empty HOME and a
+read-only copy of shared/ beside the clone. Runs 1 and 2 are on the commit "The two locked forms of
+q4, set-up in a venv, supply and temperature ranges, doc/ with the review table", the others on the
+commit each names. Runs held to cores 0 and 1 shared the machine with other work on cores 2 to 7.
 
-| # | shell | cores | wall | make tables and pytest | signoff run signoff/cmp.toml |
+| # | shell | cores | wall | make tables and pytest | sign-off of the cells (cmp.toml, later slices.toml) |
 |---|---|---|---|---|---|
 | 1 | `env -i` with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin, PDK_ROOT=/opt/pdk (Python 3.13, Debian's) | 8 | 169 s | pytest 48.9 s | drc 7 s, spec 44 s, faults 27 s: SIGNOFF PASS |
 | 2 | the usual PATH (Python 3.11 of pyenv), `taskset -c 0,1` | 2 | 309 s | pytest 52.2 s | drc 11 s, spec 142 s, faults 34 s: SIGNOFF PASS |
 
-Both built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
+| 3 | as 2, on the tree of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap08 retired" | 2 | 327 s | pytest 63.3 s | signoff run signoff/slices.toml: SIGNOFF PASS |
+| 4 | as 1 but held to cores 0 and 1, on the tree of the commit "Budget: run 5's groups as printed" | 2 | 346 s | pytest 62.8 s | signoff run signoff/slices.toml: SIGNOFF PASS |
+
+All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
 
 ## The long form of q4
