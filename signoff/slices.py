@@ -166,6 +166,13 @@ layout = "build/gds/slice_pair.gds"
 schematic = "build/q4/spice/slice_pair.spice"
 ports = "VIN EVAL EVALB LAT LATB QA TA QB TB VDD VSS"
 
+# The array of every slice in tap order (drc, lvs, pex; its area).
+[[cell]]
+name = "{array}"
+layout = "build/gds/{array}.gds"
+schematic = "build/q4/spice/{array}.spice"
+ports = "{array_ports}"
+
 # Wn and Wp swapped in the solver's output stage: the layout is rebuilt from swapped sizes while the
 # predictions, made before the output stage, stay; the trip of slice {fault_kk} lands far from them.
 [[fault]]
@@ -219,7 +226,9 @@ def main():
                                 lsb_mv=round(float(flash["lsb_v"]) * 1e3, 6), post=POST, sizes=SIZES, points=POINTS,
                                 ids_ua=ids_ua, i_min=round(ids_ua * 0.8, 6), i_max=round(ids_ua * 1.2, 6)))
     middle = slices[len(slices) // 2][1]["tap"]
-    out.append(TAIL.format(fault_kk=f"{int(middle):02d}"))
+    taps = sorted(int(cell["tap"]) for _, cell in slices)
+    ports = ["VIN", "EVAL", "EVALB", "LAT", "LATB", *(f"Q{k}" for k in taps), *(f"T{k}" for k in taps), "VDD", "VSS"]
+    out.append(TAIL.format(fault_kk=f"{int(middle):02d}", array=f"array{len(slices)}", array_ports=" ".join(ports)))
     sys.stdout.write("".join(out))
 
 

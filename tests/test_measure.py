@@ -389,3 +389,297 @@ def test_off_reads_a_slice_off_file(tmp_path):
     path.write_text("i_vin0 = -5.38e-11\ni_vtap = -7.59e-11\ni_vvdd = -2.79e-11\n")
     assert measure.main(["off", str(path)]) == 0
     assert measure.off(path)["i_off_na"] == pytest.approx(0.0759)
+
+
+# Transfer of the array
+
+LSB = 0.0625
+IDEAL = [1.1 + k * LSB for k in range(1, 16)]
+RAMP = np.linspace(0, 3.3, 6601)          # 0.5 mV a row
+
+
+def output_of(vin, trip, vdd=3.3, gain=200.0):
+    """T of a comparator that rises through VDD/2 at trip, linear over 16.5 mV about it."""
+    return np.clip(vdd / 2 + gain * (vin - trip), 0, vdd)
+
+
+def transfer_file(tmp_path, trips, vin=RAMP, vdd=3.3, outputs=None):
+    outputs = outputs or [output_of(vin, trip, vdd) for trip in trips]
+    header = "time v(vin) " + " ".join(f"v(t{k})" for k in range(1, 16)) + " v(vdd)"
+    rows = [" ".join(f"{x:.9e}" for x in (1e-6 * i, v, *(t[i] for t in outputs), vdd)) for i, v in enumerate(vin)]
+    path = tmp_path / "transfer.dat"
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def moved(shifts):
+    """The ideal trips with trip k moved by shifts[k] LSB."""
+    return [t + shifts.get(k, 0) * LSB for k, t in enumerate(IDEAL, start=1)]
+
+
+def test_transfer_of_ideal_trips(tmp_path):
+    figures = measure.transfer(transfer_file(tmp_path, IDEAL))
+    assert figures["missing_codes"] == 0 and figures["reversals"] == 0 and figures["code_ok"] == 1
+    for name in ("dnl_peak_lsb", "offset_lsb", "gain_error_lsb"):
+        assert figures[name] == pytest.approx(0, abs=1e-6), name
+    assert [figures[f"t{k}_v"] for k in range(1, 16)] == pytest.approx(IDEAL, abs=1e-7)
+
+
+def test_two_trips_in_the_wrong_order(tmp_path):
+    """T5 trips a step before T4: the word T1..T3, T5 decodes to 2, so the codes run 3, 2, 5. Code 4 is missing and
+    the step from 3 to 2 is a reversal. T4 - T3 = 2 LSB and T5 - T4 = -1 LSB, so DNL[3] = 1, DNL[4] = -2, DNL[5] = 1."""
+    trips = moved({4: 1, 5: -1})
+    figures = measure.transfer(transfer_file(tmp_path, trips))
+    assert figures["missing_codes"] == 1 and figures["reversals"] == 1 and figures["code_ok"] == 0
+    assert figures["dnl_peak_lsb"] == pytest.approx(2, abs=1e-5)
+    assert figures["t4_v"] == pytest.approx(trips[3], abs=1e-7) and figures["t5_v"] == pytest.approx(trips[4], abs=1e-7)
+
+
+def test_every_figure_printed_when_trips_cross(tmp_path, capsys):
+    assert measure.main(["transfer", str(transfer_file(tmp_path, moved({8: 1.2, 9: -0.2})))]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["missing_codes", "reversals", "dnl_peak_lsb", "offset_lsb", "gain_error_lsb", "code_ok",
+                     *(f"t{k}_v" for k in range(1, 16))]
+
+
+@pytest.mark.parametrize("codes, missing, reversals", [
+    (list(range(16)), 0, 0),
+    ([0, 1, 2, 3, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15], 1, 0),         # a skip up, no step down
+    ([0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14], 1, 0),           # the end code never comes
+    ([0, 1, 2, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15], 0, 1),  # a step back, every code seen
+    ([0, 2, 1, 3, 4, 6, 5, 7, 8, 9, 10, 11, 12, 13, 14, 15], 0, 2),
+])
+def test_missing_codes_and_reversals_counted(codes, missing, reversals):
+    figures = measure.transfer_figures(IDEAL, codes)
+    assert figures["missing_codes"] == missing and figures["reversals"] == reversals
+    assert figures["code_ok"] == (1 if missing == 0 and reversals == 0 else 0)
+
+
+def test_a_comparator_that_falls_back_gives_a_reversal(tmp_path):
+    """T3 rises at its trip, falls back 10 mV later and rises again 20 mV after that: the codes run 3, 2, 3."""
+    trips = list(IDEAL)
+    outputs = [output_of(RAMP, trip) for trip in trips]
+    outputs[2] = np.where((RAMP > trips[2] + 0.010) & (RAMP < trips[2] + 0.030), 0.0, outputs[2])
+    figures = measure.transfer(transfer_file(tmp_path, trips, outputs=outputs))
+    assert figures["reversals"] == 1 and figures["missing_codes"] == 0 and figures["code_ok"] == 0
+    assert figures["t3_v"] == pytest.approx(trips[2], abs=1e-7)
+
+
+@pytest.mark.parametrize("shift, peak", [(0.51, 0.51), (0.49, 0.49), (-0.51, 0.51), (-0.49, 0.49)])
+def test_dnl_about_half_an_lsb(tmp_path, shift, peak):
+    """T8 moved by shift LSB, T1 and T15 kept: LSBavg stays 62.5 mV, DNL[7] = shift and DNL[8] = -shift."""
+    dnl = measure.transfer(transfer_file(tmp_path, moved({8: shift})))["dnl_peak_lsb"]
+    assert dnl == pytest.approx(peak, abs=1e-5)
+    assert (dnl > 0.5) is (peak > 0.5)
+
+
+@pytest.mark.parametrize("shifts", [{3: 0.3, 12: -0.45}, {3: -0.45, 12: 0.3}])
+def test_dnl_peak_whichever_step_comes_first(tmp_path, shifts):
+    assert measure.transfer(transfer_file(tmp_path, moved(shifts)))["dnl_peak_lsb"] == pytest.approx(0.45, abs=1e-5)
+
+
+def test_offset_and_gain_error(tmp_path):
+    """T1 a quarter LSB high and T15 three quarters high: offset 0.25 LSB, T15 - T1 = 14.5 LSB, gain error 0.5 LSB."""
+    figures = measure.transfer(transfer_file(tmp_path, moved({1: 0.25, 15: 0.75})))
+    assert figures["offset_lsb"] == pytest.approx(0.25, abs=1e-5)
+    assert figures["gain_error_lsb"] == pytest.approx(0.5, abs=1e-5)
+
+
+def test_dnl_by_hand_from_printed_trips():
+    """The trips that the transfer post printed for the schematic array at tt, 3.3 V, 27 C in the run of "Lag of the
+    array's ramp". By hand: LSBavg = (2.037860 - 1.163837) / 14 = 0.874023 / 14 = 0.0624302 V. The narrowest step
+    is T6 - T5 = 1.474333 - 1.416784 = 0.057549 V, so DNL[5] = 0.057549 / 0.0624302 - 1 = -0.07819; the widest is
+    T5 - T4 = 1.416784 - 1.350038 = 0.066746 V, DNL[4] = +0.06913. The peak is 0.07819 LSB. Offset =
+    (1.163837 - 1.1625) / 0.0625 = 0.02139 LSB; gain error = (0.874023 - 0.875) / 0.0625 = -0.01563 LSB."""
+    printed = [1.163837, 1.226226, 1.284124, 1.350038, 1.416784, 1.474333, 1.538775, 1.602602, 1.662606,
+               1.726149, 1.790494, 1.853800, 1.914555, 1.975811, 2.037860]
+    figures = measure.transfer_figures(printed, list(range(16)))
+    assert figures["dnl_peak_lsb"] == pytest.approx(0.07819, abs=1e-5)
+    assert figures["offset_lsb"] == pytest.approx(0.02139, abs=1e-5)
+    assert figures["gain_error_lsb"] == pytest.approx(-0.01563, abs=1e-5)
+
+
+def test_no_average_step_fails():
+    with pytest.raises(MeasureError, match="T15 equals T1"):
+        measure.transfer_figures([1.5] * 15, list(range(16)))
+
+
+def test_a_comparator_that_never_crosses_fails(tmp_path):
+    outputs = [output_of(RAMP, trip) for trip in IDEAL]
+    outputs[6] = np.full(len(RAMP), 1.6)
+    with pytest.raises(MeasureError, match=r"T7 never rises through VDD/2 \(1.65 V\)"):
+        measure.transfer(transfer_file(tmp_path, IDEAL, outputs=outputs))
+
+
+def test_a_comparator_high_from_the_start_fails(tmp_path):
+    outputs = [output_of(RAMP, trip) for trip in IDEAL]
+    outputs[0] = np.full(len(RAMP), 3.3)
+    with pytest.raises(MeasureError, match="T1 never rises"):
+        measure.transfer(transfer_file(tmp_path, IDEAL, outputs=outputs))
+
+
+@pytest.mark.parametrize("vin, says", [
+    (np.linspace(0, 3.0, 6001), "never reaches VDD (3.3 V)"),
+    (np.linspace(0.1, 3.3, 6401), "starts at VIN = 0.1 V, not 0 V"),
+    (np.concatenate([np.linspace(0, 2.5, 5001), np.linspace(2.4, 3.3, 1801)]), "VIN falls after 2.5 V"),
+])
+def test_a_ramp_not_from_0_to_vdd_fails(tmp_path, vin, says):
+    with pytest.raises(MeasureError, match=re.escape(says)):
+        measure.transfer(transfer_file(tmp_path, IDEAL, vin=vin))
+
+
+def test_a_file_cut_after_the_last_trip_fails(tmp_path):
+    """Every comparator has crossed by 2.1 V, but the run stopped there: no figure is given."""
+    path = transfer_file(tmp_path, IDEAL)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:4400]) + "\n")
+    with pytest.raises(MeasureError, match="never reaches VDD"):
+        measure.transfer(path)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda lines: lines[:-1] + [lines[-1][:40]], "values where the header names 18"),
+    (lambda lines: lines[:3000] + [lines[3000].replace("e+00", "e+0x", 1)] + lines[3001:], "not a number"),
+    (lambda lines: lines[:3000] + [lines[3000].replace(lines[3000].split()[5], "nan")] + lines[3001:], "not finite"),
+    (lambda lines: [lines[0].replace("v(t9)", "v(t 9)")] + lines[1:], "no column v(t9)"),
+    (lambda lines: lines[:1], "0 sweep points"),
+    (lambda lines: [], "empty"),
+])
+def test_garbled_transfer_file_fails(tmp_path, edit, says):
+    path = transfer_file(tmp_path, IDEAL)
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(MeasureError, match=re.escape(says)):
+        measure.transfer(path)
+
+
+def test_transfer_post_exit_codes(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["transfer"]) == 2
+    capsys.readouterr()
+    assert measure.main(["transfer", str(tmp_path / "absent.dat")]) == 1
+    err = capsys.readouterr().err
+    assert "no such file" in err and len(err.strip().splitlines()) == 1
+    transfer_file(tmp_path, IDEAL)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["transfer"]) == 0
+    assert "code_ok = 1.000000e+00" in capsys.readouterr().out
+
+
+# Trips of the array
+
+@pytest.fixture
+def array_yaml(tmp_path):
+    """Fifteen slices slice01..slice15, each slice08 of tests/cases/slices.yaml with tap k and predictions of
+    IDEAL[k - 1] + 1 mV at 3.3 V 27 C and IDEAL[k - 1] - 40 mV at 3.0 V -40 C."""
+    import yaml
+    data = yaml.safe_load((CASES / "slices.yaml").read_text())
+    template = data["cells"]["slice08"]
+    data["cells"] = {}
+    for k, tap_v in enumerate(IDEAL, start=1):
+        cell = dict(template, tap=k)
+        cell["predictions"] = [{"vdd_v": 3.3, "temp_c": 27, "vm_v": tap_v + 0.001, "trip_v": tap_v + 0.001},
+                               {"vdd_v": 3.0, "temp_c": -40, "vm_v": tap_v - 0.04, "trip_v": tap_v - 0.04}]
+        data["cells"][f"slice{k:02d}"] = cell
+    path = tmp_path / "array.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def trips_file(tmp_path, trips, vin=RAMP, vdd=3.3, outputs=None):
+    outputs = outputs or [ideal(vin, trip, vdd, gain=100.0) for trip in trips]
+    header = "time v(vin) " + " ".join(f"v(q{k})" for k in range(1, 16))
+    rows = [" ".join(f"{x:.9e}" for x in (1e-6 * i, v, *(q[i] for q in outputs))) for i, v in enumerate(vin)]
+    path = tmp_path / "trips.dat"
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def predicted_at_tt(k):
+    return IDEAL[k - 1] + 0.001
+
+
+def test_trips_read_each_q_against_its_prediction(tmp_path, array_yaml):
+    trips = [predicted_at_tt(k) for k in range(1, 16)]
+    figures = measure.trips(trips_file(tmp_path, trips), array_yaml, "tt", 3.3, 27.0)
+    assert figures["trip_error_peak_lsb"] == pytest.approx(0, abs=1e-5)
+    assert [figures[f"q{k}_v"] for k in range(1, 16)] == pytest.approx(trips, abs=1e-7)
+
+
+@pytest.mark.parametrize("error_lsb", [0.26, -0.26, 0.24, -0.24])
+def test_trip_error_about_a_quarter_lsb(tmp_path, array_yaml, error_lsb):
+    trips = [predicted_at_tt(k) for k in range(1, 16)]
+    trips[10] += error_lsb * LSB
+    peak = measure.trips(trips_file(tmp_path, trips), array_yaml, "tt", 3.3, 27.0)["trip_error_peak_lsb"]
+    assert peak == pytest.approx(abs(error_lsb), abs=1e-5)
+    assert (peak > 0.25) is (abs(error_lsb) > 0.25)
+
+
+@pytest.mark.parametrize("errors", [{2: 0.1, 14: -0.2}, {2: -0.2, 14: 0.1}])
+def test_trip_error_peak_whichever_comes_first(tmp_path, array_yaml, errors):
+    trips = [predicted_at_tt(k) + errors.get(k, 0) * LSB for k in range(1, 16)]
+    assert measure.trips(trips_file(tmp_path, trips), array_yaml, "tt", 3.3, 27.0)["trip_error_peak_lsb"] == pytest.approx(0.2, abs=1e-5)
+
+
+def test_trips_take_the_prediction_of_the_point(tmp_path, array_yaml):
+    trips = [IDEAL[k - 1] - 0.04 for k in range(1, 16)]
+    data = trips_file(tmp_path, trips, vin=np.linspace(0, 3.0, 6001), vdd=3.0)
+    assert measure.trips(data, array_yaml, "tt", 3.0, -40.0)["trip_error_peak_lsb"] == pytest.approx(0, abs=1e-5)
+
+
+@pytest.mark.parametrize("process, vdd, temp, says", [
+    ("tt", 3.6, 27.0, "slice01 has no prediction for tt, 3.6 V, 27 C"),
+    ("ss", 3.3, 27.0, "slice01 has no prediction for ss, 3.3 V, 27 C"),
+])
+def test_trips_without_the_prediction_fail(tmp_path, array_yaml, process, vdd, temp, says):
+    data = trips_file(tmp_path, [predicted_at_tt(k) for k in range(1, 16)])
+    with pytest.raises(MeasureError, match=says):
+        measure.trips(data, array_yaml, process, vdd, temp)
+
+
+@pytest.mark.parametrize("tap, says", [(16, "0 slices of tap 7"), (6, "2 slices of tap 6")])
+def test_trips_need_one_slice_a_tap(tmp_path, array_yaml, tap, says):
+    import yaml
+    data = yaml.safe_load(array_yaml.read_text())
+    data["cells"]["slice07"]["tap"] = tap
+    array_yaml.write_text(yaml.safe_dump(data, sort_keys=False))
+    data = trips_file(tmp_path, [predicted_at_tt(k) for k in range(1, 16)])
+    with pytest.raises(MeasureError, match=says):
+        measure.trips(data, array_yaml, "tt", 3.3, 27.0)
+
+
+def test_trips_q_never_falling_fails(tmp_path, array_yaml):
+    outputs = [ideal(RAMP, predicted_at_tt(k), gain=100.0) for k in range(1, 16)]
+    outputs[4] = np.full(len(RAMP), 3.3) + RAMP
+    with pytest.raises(MeasureError, match="Q5 never falls through VIN"):
+        measure.trips(trips_file(tmp_path, [], outputs=outputs), array_yaml, "tt", 3.3, 27.0)
+
+
+def test_trips_ramp_short_of_vdd_fails(tmp_path, array_yaml):
+    vin = np.linspace(0, 3.2, 6401)
+    with pytest.raises(MeasureError, match=re.escape("never reaches VDD (3.3 V)")):
+        measure.trips(trips_file(tmp_path, [predicted_at_tt(k) for k in range(1, 16)], vin=vin), array_yaml, "tt", 3.3, 27.0)
+
+
+def test_garbled_trips_file_fails(tmp_path, array_yaml):
+    path = trips_file(tmp_path, [predicted_at_tt(k) for k in range(1, 16)])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:30]]) + "\n")
+    with pytest.raises(MeasureError, match="values where the header names 17"):
+        measure.trips(path, array_yaml, "tt", 3.3, 27.0)
+
+
+def test_trips_post_exit_codes(tmp_path, array_yaml, monkeypatch, capsys):
+    trips_file(tmp_path, [predicted_at_tt(k) for k in range(1, 16)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["trips", str(array_yaml)]) == 0
+    out = capsys.readouterr().out
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["trip_error_peak_lsb", *(f"q{k}_v" for k in range(1, 16))]
+    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    assert measure.main(["trips", str(array_yaml)]) == 1
+    assert "no prediction for tt, 3.6 V, 27 C" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert measure.main(["trips", str(array_yaml)]) == 1
+    assert measure.main(["trips"]) == 2

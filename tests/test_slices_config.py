@@ -19,7 +19,9 @@ def test_rows_of_every_slice():
     assert done.returncode == 0, done.stderr
     config = tomllib.loads(done.stdout)
     cells = [cell["name"] for cell in config["cell"]]
-    assert cells == ["latch", "slice01_inv", "slice01", "slice08_inv", "slice08", "slice15_inv", "slice15", "slice_pair"]
+    assert cells == ["latch", "slice01_inv", "slice01", "slice08_inv", "slice08", "slice15_inv", "slice15", "slice_pair", "array3"]
+    assert config["cell"][-1]["ports"] == "VIN EVAL EVALB LAT LATB Q1 Q8 Q15 T1 T8 T15 VDD VSS"
+    assert config["cell"][-1]["layout"] == "build/gds/array3.gds"
     rows = {spec["name"]: spec for spec in config["spec"]}
     for kk in ("01", "08", "15"):
         assert {f"q_trip_{kk}", f"trip_prediction_{kk}", f"i_trip_{kk}", f"off_current_{kk}", f"hold_{kk}"} <= set(rows)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import decode
 from .errors import MeasureError
 
 
@@ -196,6 +197,138 @@ def latch(path):
     return {"i_hold_na": max(-values[name] for name in LATCH_STATES) * 1e9}
 
 
+# Transfer and trips of the comparator array, from the quasi-static ramp
+
+ARRAY = decode.WORD
+# Low end of the full scale, 1.1 V: transition k lies at 1.1 V + k LSB.
+FULL_SCALE_LOW_V = 1.1
+# The ramp must start within this of 0 V and reach within this of VDD.
+RAMP_END_V = 1e-3
+
+
+def _crossings(y, level):
+    """[(fractional row, rising)] where y crosses level, interpolated between rows. A row at the level is high."""
+    high = y >= level
+    rows = np.flatnonzero(high[1:] != high[:-1])
+    return [(i + (level - y[i]) / (y[i + 1] - y[i]), bool(high[i + 1])) for i in rows]
+
+
+def _check_ramp(path, vin, vdd):
+    if not vdd > 0:
+        raise MeasureError(f"{path}: VDD is {vdd:g} V, not a supply")
+    if abs(vin[0]) > RAMP_END_V:
+        raise MeasureError(f"{path}: the ramp starts at VIN = {vin[0]:g} V, not 0 V")
+    falls = np.flatnonzero(np.diff(vin) < -RAMP_END_V)
+    if falls.size:
+        raise MeasureError(f"{path}: VIN falls after {vin[falls[0]]:.6g} V; the ramp must rise")
+    if vin.max() < vdd - RAMP_END_V:
+        raise MeasureError(f"{path}: the ramp ends at VIN = {vin.max():.6g} V and never reaches VDD ({vdd:g} V)")
+
+
+def codes(thermometer, level):
+    """The codes along the ramp, in order: the decoded thermometer word at the first row and after every crossing
+    of level by any T_k, the crossings taken in interpolated order (ties in comparator order)."""
+    word = [int(y[0] >= level) for y in thermometer]
+    events = sorted((row, k) for k, y in enumerate(thermometer) for row, _ in _crossings(y, level))
+    out = [decode.binary(word)]
+    for _, k in events:
+        word[k] ^= 1
+        out.append(decode.binary(word))
+    return out
+
+
+def transfer_figures(trips, codes_along):
+    """The transfer figures of the static trips T[1..15] (V, comparator order) and the codes along the ramp.
+
+    Every figure has a value whatever the order of the trips, except when T15 equals T1 and no average step exists."""
+    trips = np.asarray(trips, float)
+    lsb_avg = (trips[-1] - trips[0]) / (ARRAY - 1)
+    if lsb_avg == 0:
+        raise MeasureError(f"T15 equals T1 ({trips[0]:.6g} V): the average step is zero and DNL has no value")
+    dnl = np.diff(trips) / lsb_avg - 1
+    produced = set(codes_along)
+    missing = sum(code not in produced for code in range(ARRAY + 1))
+    reversals = sum(b < a for a, b in zip(codes_along, codes_along[1:]))
+    figures = {
+        "missing_codes": float(missing),
+        "reversals": float(reversals),
+        "dnl_peak_lsb": float(np.max(np.abs(dnl))),
+        "offset_lsb": float((trips[0] - (FULL_SCALE_LOW_V + LSB_V)) / LSB_V),
+        "gain_error_lsb": float(((trips[-1] - trips[0]) - (ARRAY - 1) * LSB_V) / LSB_V),
+        "code_ok": 1.0 if missing == 0 and reversals == 0 else 0.0,
+    }
+    figures.update({f"t{k}_v": float(v) for k, v in enumerate(trips, start=1)})
+    return figures
+
+
+def transfer(path):
+    """Transfer of the array from its ramp: T[k] where T_k first rises through VDD/2, and the codes along the ramp."""
+    names = [f"v(t{k})" for k in range(1, ARRAY + 1)]
+    d = read_wrdata(path, ["v(vin)", *names, "v(vdd)"])
+    vin, vdd = d["v(vin)"], float(np.median(d["v(vdd)"]))
+    _check_ramp(path, vin, vdd)
+    level = vdd / 2
+    trips = []
+    for k, name in enumerate(names, start=1):
+        rises = [row for row, rising in _crossings(d[name], level) if rising]
+        if not rises:
+            raise MeasureError(f"{path}: T{k} never rises through VDD/2 ({level:g} V)")
+        trips.append(at_index(vin, rises[0]))
+    return transfer_figures(trips, codes([d[name] for name in names], level))
+
+
+def _array_slices(sizes_path):
+    """[(tap, cell)] of the array's slices 1 to 15 in a sizes file."""
+    from . import sizes as sz
+    from .errors import InputError
+    try:
+        sizes = sz.load(sizes_path)
+    except InputError as error:
+        raise MeasureError(str(error)) from None
+    by_tap = {}
+    for name, cell in sizes["cells"].items():
+        if cell["kind"] == "slice":
+            by_tap.setdefault(cell["tap"], []).append((name, cell))
+    out = []
+    for k in range(1, ARRAY + 1):
+        found = by_tap.get(k, [])
+        if len(found) != 1:
+            raise MeasureError(f"{sizes_path}: {len(found)} slices of tap {k}; the array needs exactly one")
+        out.append((k, *found[0]))
+    return out
+
+
+def q_trips(path, vdd_v):
+    """VIN where each Q_k of a trips ramp first falls through VIN, k = 1..15."""
+    names = [f"v(q{k})" for k in range(1, ARRAY + 1)]
+    d = read_wrdata(path, ["v(vin)", *names])
+    vin = d["v(vin)"]
+    _check_ramp(path, vin, vdd_v)
+    out = []
+    for k, name in enumerate(names, start=1):
+        falls = [row for row, rising in _crossings(d[name] - vin, 0.0) if not rising]
+        if not falls:
+            raise MeasureError(f"{path}: Q{k} never falls through VIN")
+        out.append(at_index(vin, falls[0]))
+    return out
+
+
+def trips(path, sizes_path, process, vdd_v, temp_c):
+    """Each slice's Q trip from the ramp against the solver's prediction for (process, vdd_v, temp_c); the largest
+    difference in LSB."""
+    from . import sizes as sz
+    predictions = []
+    for k, name, cell in _array_slices(sizes_path):
+        item = sz.prediction(cell, vdd_v, temp_c) if process == "tt" else None
+        if item is None:
+            raise MeasureError(f"{sizes_path}: {name} has no prediction for {process}, {vdd_v:g} V, {temp_c:g} C")
+        predictions.append(item["vm_v"])
+    found = q_trips(path, vdd_v)
+    figures = {"trip_error_peak_lsb": max(abs(p - q) / LSB_V for p, q in zip(predictions, found))}
+    figures.update({f"q{k}_v": v for k, v in enumerate(found, start=1)})
+    return figures
+
+
 class _Usage(Exception):
     """A post called without what it needs: exit 2."""
 
@@ -209,13 +342,23 @@ def _signoff_file(argv, default):
     raise _Usage("give FILE, or run as a signoff post with SIGNOFF_DIR set")
 
 
-def _predicted_post(argv):
+def _signoff_point(post):
+    """(process, VDD, temperature) of the signoff run."""
     try:
-        process, vdd, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        return os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
-        raise MeasureError("predicted reads SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP; one is missing or not a number") from None
+        raise MeasureError(f"{post} reads SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP; one is missing or not a number") from None
+
+
+def _predicted_post(argv):
+    process, vdd, temp = _signoff_point("predicted")
     data = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "trip.dat"
     return predicted(data, argv[0], argv[1], process, vdd, temp)
+
+
+def _trips_post(argv):
+    process, vdd, temp = _signoff_point("trips")
+    return trips(_signoff_file(argv[1:], "trips.dat"), argv[0], process, vdd, temp)
 
 
 def _slice_post(argv):
@@ -223,9 +366,11 @@ def _slice_post(argv):
 
 
 POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat"),
-         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat")}
+         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat"), "transfer": (transfer, "transfer.dat")}
 SIZED_POSTS = {"predicted": _predicted_post, "slice": _slice_post}
-USAGE = (f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | {{{','.join(SIZED_POSTS)}}} SIZES CELL [FILE]")
+ARRAY_POSTS = {"trips": _trips_post}
+USAGE = (f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | {{{','.join(SIZED_POSTS)}}} SIZES CELL [FILE]"
+         f" | {{{','.join(ARRAY_POSTS)}}} SIZES [FILE]")
 
 
 def _figures(argv):
@@ -233,6 +378,8 @@ def _figures(argv):
     try:
         if argv[:1] and argv[0] in SIZED_POSTS and len(argv) in (3, 4):
             return SIZED_POSTS[argv[0]](argv[1:])
+        if argv[:1] and argv[0] in ARRAY_POSTS and len(argv) in (2, 3):
+            return ARRAY_POSTS[argv[0]](argv[1:])
         if argv[:1] and argv[0] in POSTS and len(argv) <= 2:
             function, default = POSTS[argv[0]]
             return function(_signoff_file(argv[1:], default))

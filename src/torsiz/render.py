@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import __version__, kit as kits, sizes as sz
+from .layout.array import array_cell, array_slices, instance
 
 # VIN step of the DC benches, as a share of VDD: 1e-4 of 3.3 V is 0.33 mV, 10,001 points.
 DC_STEP = 1e-4
@@ -15,6 +16,11 @@ SLICE_DC_STEP = 5e-4
 # Step ceiling of the slice off and hold benches. The extracted slice03 stopped on "timestep too small"
 # at 100 ns while VIN moved (ff, 3.6 V, 85 C), and slice01 at 20 ns (sf, 3.0 V, -40 C).
 HOLD_CEILING = "10n"
+# Quasi-static ramp of the array's transfer and trips benches, VIN = VDD * x. The slow part holds the trips of
+# slice01 and slice15 at every supply, temperature and process (x = 0.33 to 0.633 in the slices' corner runs and
+# the tt predictions) with 0.02 below and 0.037 above to spare for mismatch. 1 mV a step of 1 us keeps a run
+# within 1,500 timepoints (study "The array's ramp").
+ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "cshunt": "1e-13"}
 
 
 def _um(value):
@@ -63,6 +69,26 @@ def _slice(env, common, name, cell, out):
         common, cell=first, c=cell, includes=[first])
 
 
+def _ramp_times(ramp, vdd_v=3.3):
+    """The ramp's PWL corners and transient settings, in the deck's own words."""
+    slow_us = (ramp["x_high"] - ramp["x_low"]) * vdd_v * 1e3 / ramp["rate_mv_us"]
+    lead = ramp["lead_us"]
+    return dict(ramp, t_low=f"{lead:g}u", t_high=f"{lead + slow_us:g}u", t_stop=f"{2 * lead + slow_us:g}u",
+                step=f"{ramp['ceiling_us'] / 4:g}u", ceiling=f"{ramp['ceiling_us']:g}u")
+
+
+def _array_benches(env, common, sizes, out):
+    """The transfer and trips benches of the array of slices 1 to 15, when the sizes file holds exactly those."""
+    taps = sorted(cell["tap"] for cell in sizes["cells"].values() if cell["kind"] == "slice")
+    if taps != list(range(1, 16)):
+        return
+    cell = f"array{len(taps)}"
+    ramp = _ramp_times(ARRAY_RAMP)
+    for bench in ("transfer", "trips"):
+        out[f"benches/{cell}_{bench}.sp"] = env.get_template("array15_ramp.sp.j2").render(
+            common, bench=bench, cell=cell, slices=taps, ramp=ramp)
+
+
 def files(sizes, source):
     """{relative path: text} of every file that render writes for a validated sizes mapping."""
     env = environment()
@@ -82,7 +108,20 @@ def files(sizes, source):
         narrow, wide = sz.pair_slices(sizes)
         out[f"spice/{sz.PAIR_CELL}.spice"] = env.get_template("pair.spice.j2").render(
             common, cell=sz.PAIR_CELL, narrow=narrow, wide=wide)
+    row = array_slices(sizes)
+    if row:
+        out[f"spice/{array_cell(row)}.spice"] = _array(env, common, sizes, row, out)
+    _array_benches(env, common, sizes, out)
     return out
+
+
+def _array(env, common, sizes, row, out):
+    # LVS of the array reads this one file, so it carries the text of every subcircuit below it.
+    needed = [cell for name, _ in row for cell in sz.inverter_cells(name, sizes["cells"][name])]
+    needed += [sz.LATCH_CELL, *(name for name, _ in row)]
+    parts = [out[f"spice/{cell}.spice"] for cell in needed]
+    slices = [(name, tap, instance(tap)) for name, tap in row]
+    return env.get_template("array.spice.j2").render(common, cell=array_cell(row), parts=parts, slices=slices)
 
 
 def render(sizes_path, outdir):

@@ -4,12 +4,14 @@ from pathlib import Path
 
 from .. import sizes as sz
 from ..errors import InputError
+from .array import array_cell, array_slices, array_tcl
 from .comparator import comparator_tcl
 from .inverter import inverter_tcl
 from .latch import latch_tcl
 from .slice import pair_tcl, plan, slice_tcl
 
-# Run order in Magic: CELL_inv, CELL_shp and latch first, then each comparator or slice CELL, then slice_pair.
+# Run order in Magic: CELL_inv, CELL_shp and latch first, then each comparator or slice CELL, then slice_pair,
+# then the array of every slice.
 
 
 def files(sizes):
@@ -45,6 +47,9 @@ def files(sizes):
     if len(slices) >= 2:
         narrow, wide = sz.pair_slices(sizes)
         out[f"layout/{sz.PAIR_CELL}.tcl"] = pair_tcl(sz.PAIR_CELL, narrow, wide, floor)
+    row = array_slices(sizes)
+    if row:
+        out[f"layout/{array_cell(row)}.tcl"] = array_tcl(array_cell(row), row, floor)
     return out
 
 
