@@ -486,8 +486,8 @@ def test_offset_and_gain_error(tmp_path):
 
 
 def test_dnl_by_hand_from_printed_trips():
-    """The trips that the transfer post printed for the schematic array at tt, 3.3 V, 27 C in the run of "Lag of the
-    array's ramp". By hand: LSBavg = (2.037860 - 1.163837) / 14 = 0.874023 / 14 = 0.0624302 V. The narrowest step
+    """Trips that the transfer post printed for the schematic array at tt, 3.3 V, 27 C in the first run of the study
+    "Lag of the array's ramp" (0.125 mV/us ramp, 2026-12-23). Hand calculation: LSBavg = (2.037860 - 1.163837) / 14 = 0.874023 / 14 = 0.0624302 V. The narrowest step
     is T6 - T5 = 1.474333 - 1.416784 = 0.057549 V, so DNL[5] = 0.057549 / 0.0624302 - 1 = -0.07819; the widest is
     T5 - T4 = 1.416784 - 1.350038 = 0.066746 V, DNL[4] = +0.06913. The peak is 0.07819 LSB. Offset =
     (1.163837 - 1.1625) / 0.0625 = 0.02139 LSB; gain error = (0.874023 - 0.875) / 0.0625 = -0.01563 LSB."""

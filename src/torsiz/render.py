@@ -19,7 +19,7 @@ HOLD_CEILING = "10n"
 # Quasi-static ramp of the array's transfer and trips benches, VIN = VDD * x. The slow part holds the trips of
 # slice01 and slice15 at every supply, temperature and process (x = 0.33 to 0.633 in the slices' corner runs and
 # the tt predictions) with 0.02 below and 0.037 above to spare for mismatch. 1 mV a step of 1 us keeps a run
-# within 1,500 timepoints (study "The array's ramp").
+# within 1,500 timepoints; 3 of q4's 9 short-form corners still stop (study "Where the array's ramp stops").
 ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "cshunt": "1e-13"}
 
 
@@ -77,12 +77,12 @@ def _ramp_times(ramp, vdd_v=3.3):
                 step=f"{ramp['ceiling_us'] / 4:g}u", ceiling=f"{ramp['ceiling_us']:g}u")
 
 
-def _array_benches(env, common, sizes, out):
-    """The transfer and trips benches of the array of slices 1 to 15, when the sizes file holds exactly those."""
-    taps = sorted(cell["tap"] for cell in sizes["cells"].values() if cell["kind"] == "slice")
+def _array_benches(env, common, row, out):
+    """The transfer and trips benches of the array, when its row holds exactly the slices of taps 1 to 15."""
+    taps = [tap for _, tap in row]
     if taps != list(range(1, 16)):
         return
-    cell = f"array{len(taps)}"
+    cell = array_cell(row)
     ramp = _ramp_times(ARRAY_RAMP)
     for bench in ("transfer", "trips"):
         out[f"benches/{cell}_{bench}.sp"] = env.get_template("array15_ramp.sp.j2").render(
@@ -111,7 +111,7 @@ def files(sizes, source):
     row = array_slices(sizes)
     if row:
         out[f"spice/{array_cell(row)}.spice"] = _array(env, common, sizes, row, out)
-    _array_benches(env, common, sizes, out)
+        _array_benches(env, common, row, out)
     return out
 
 

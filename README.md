@@ -113,3 +113,13 @@ signoff's rebuilt check holds them equal to a fresh build. The datasheet is doc/
 replaces cmp_tap08, the first comparator of tap 8, whose figures that still hold are kept in the study
 "Tap 8 over 45 PVT points". tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08",
 stays as the unit tests' input.
+
+## The array of slices
+
+array15 places the 15 slices side by side at their pitch (5,934 um2); `torsiz render` and `torsiz layout`
+write it with the slices, and its DRC, LVS and extraction run in signoff/slices.toml. The transfer and
+trips benches ramp VIN from 0 V to VDD (designs/q4/benches/array15_*.sp); torsiz.decode turns the
+thermometer word into Gray and binary codes. signoff/array.toml holds the array's rows (missing codes,
+reversals, DNL, mismatch yield, trips against the predictions) and is not run in CI: the ramp stops on
+"timestep too small" at 3 of 9 corners, which the study "Where the array's ramp stops" traces to the
+kit's impact ionization model. The datasheet of its one run is doc/array.md.

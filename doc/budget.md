@@ -40,8 +40,9 @@ of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap0
 | 3 | operating point at VIN = VDD/2, then VIN to its level; 20 ns step ceiling | 178 s | drc 15, spec 154, faults 22 | FAIL: off_current_03 and 05, "timestep too small" as VIN settled on the tap |
 | 4 | as 3, the off bench's copy at the tap held there from the start | 180 s | drc 15, lvs 11, pex 11, spec 156, faults 23 | PASS |
 | 5 | as 4, with itl1 = 500 and a 10 ns step ceiling in off and hold (tree of the commit "Slices: off and hold benches converge at the corner crossings") | 217 s | drc 13, lvs 10, pex 10, spec 193, faults 23 | PASS |
+| 6 | as 5, with the cell array15 (33 cells; tree of the commit "The array of the 15 slices: cell, ramp benches, decoder and transfer measure; DRC, LVS and extraction in CI") | 237 s | drc 16, lvs 16, pex 15, spec 199, faults 37 | PASS |
 
-Run 5 takes at most 434 core-seconds, within the 900 that the slices may use in CI. The study "The
+Run 5 takes at most 434 core-seconds and run 6 at most 474, within the 900 that the slices may use in CI. The study "The
 slices at the corner crossings" gives the reason for run 5's changes. Runs per sign-off:
 trip 15 (tt 3.3 V 27 C), predict 135 (15 slices at the 9 tt points), itrip 15, off 15 (ff 3.6 V 85 C),
 hold 30 (ff 3.6 V 85 C and ss 3.0 V -40 C), latch_hold 1, and the fault's rebuild (`make rebuild-q4`)
@@ -50,6 +51,38 @@ with the 9 predict runs of slice08.
 Seconds a run, measured on the schematic netlists of taps 1, 8 and 15 with ngspice alone, two runs at a
 time: trip 0.85 s (2,001 DC points at 5e-4 of VDD; at 1e-4 of VDD a run took 2.6 to 4.3 s and the Q trip
 moved by at most 31 uV), hold 1.04 s, off 0.94 s, itrip 0.32 s, latch_hold 0.1 s.
+
+## The array of slices
+
+array15, the 15 slices side by side at their pitch, measures 5,933.6 um2 in signoff's area figure (run 6
+above): 0.0059 mm2, 15 % of q4's 0.04 mm2. Its DRC, LVS and extraction run in signoff/slices.toml.
+
+The transfer and trips ramps are not in CI. Counts of the committed transfer bench (VIN at 1 mV/us
+across the taps, 1 us step ceiling, cshunt 1e-13 F) on the extracted array15, ngspice alone, one thread,
+from the study "Where the array's ramp stops": at the 6 corners where the ramp reaches its end, 1,244 to
+1,274 timepoints (within 1,500), 4,114 to 7,156 Newton iterations and 15.9 to 27.8 s of analysis. The other
+3 corners stop on "timestep too small". The array's configuration would run 9 transfer, 9 trips and 40
+mismatch ramps, about 58 x 24 s = 1,390 core-seconds with its DRC, LVS and extraction (about 50 s), within
+the 1,500 it may use, against the 1,740 that architecture section 7 planned for 58 ramps of 30 s.
+
+What was tried on 2026-12-23, each on the extracted array at tt 3.3 V 27 C unless named; items 2 and 3
+are scratch decks run in ngspice alone, one thread, and not kept, except the 9-corner run of the committed
+bench, which the study repeats:
+1. VIN at 0.125 mV/us, 8 us ceiling, Gear, reltol 1e-4, cshunt 1e-13 F: `signoff run signoff/array.toml`
+   took 1,194 s held to 2 cores; 5 of 18 corner runs stopped; 2,661 timepoints at tt. With backward Euler
+   and 200 iterations a step the schematic runs completed at tt and ss 3.0 V -40 C, with 18,047 and
+   22,734 timepoints (139 s and 166 s a run): 12 times the count.
+2. VIN at 1 mV/us, 2 us ceiling (Gear, trapezoidal or backward Euler; trtol 50; abstol 1e-10; vntol 1e-4;
+   gmin 1e-10; rshunt 1e9; cshunt 1e-15, 1e-14 or 1e-13 F): each run stopped between VIN = 1.11 and 1.24 V,
+   at or just before the first or second trip. With a 1 us ceiling and no cshunt, Gear, trapezoidal and
+   backward Euler stopped in the lead-in (VIN near 0.45 V).
+3. As 2 with trtol 1e3, 200 iterations a step and a 1 us ceiling: at tt, cshunt 1e-14 F completed, 2e-14
+   and 3e-14 F stopped. Over the 9 corners, cshunt 1e-13 F (the committed bench) completed 6; 5e-14 F
+   completed 5 with backward Euler and 3 with Gear. The lag against a DC sweep is 4.2 mV (0.068 LSB,
+   study "Lag of the array's ramp"), over the 0.02 LSB the lag check allows.
+
+The study "Where the array's ramp stops" finds the cause: with the PSP switch swimpact set to 0 in a
+copy of the kit's model cards, 0 of 270 single-slice ramps stop, against 61 of 270 with the kit's cards.
 
 ## Seconds per run and per point
 
@@ -123,9 +156,9 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 |---|---|---|---|---|---|
 | 1 | `env -i` with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin, PDK_ROOT=/opt/pdk (Python 3.13, Debian's) | 8 | 169 s | pytest 48.9 s | drc 7 s, spec 44 s, faults 27 s: SIGNOFF PASS |
 | 2 | the usual PATH (Python 3.11 of pyenv), `taskset -c 0,1` | 2 | 309 s | pytest 52.2 s | drc 11 s, spec 142 s, faults 34 s: SIGNOFF PASS |
-
 | 3 | as 2, on the tree of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap08 retired" | 2 | 327 s | pytest 63.3 s | signoff run signoff/slices.toml: SIGNOFF PASS |
 | 4 | as 1 but held to cores 0 and 1, on the tree of the commit "Budget: run 5's groups as printed" | 2 | 346 s | pytest 62.8 s | signoff run signoff/slices.toml: SIGNOFF PASS |
+| 5 | as 4, on the tree of the commit "The array of the 15 slices: cell, ramp benches, decoder and transfer measure; DRC, LVS and extraction in CI" | 2 | 391 s | pytest 76.7 s (448 tests) | signoff run signoff/slices.toml with array15: SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
