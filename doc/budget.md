@@ -159,6 +159,7 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 | 3 | as 2, on the tree of the commit "The slices of q4 with their latch, drawn and signed off; cmp_tap08 retired" | 2 | 327 s | pytest 63.3 s | signoff run signoff/slices.toml: SIGNOFF PASS |
 | 4 | as 1 but held to cores 0 and 1, on the tree of the commit "Budget: run 5's groups as printed" | 2 | 346 s | pytest 62.8 s | signoff run signoff/slices.toml: SIGNOFF PASS |
 | 5 | as 4, on the tree of the commit "The array of the 15 slices: cell, ramp benches, decoder and transfer measure; DRC, LVS and extraction in CI" | 2 | 391 s | pytest 76.7 s (448 tests) | signoff run signoff/slices.toml with array15: SIGNOFF PASS |
+| 6 | as 4, on the tree of the commit "Array: where its ramp stops, its lag, its datasheet; budget of the array and its ramp" | 2 | 386 s | pytest 70.2 s (448 tests) | signoff run signoff/slices.toml with array15: SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
