@@ -90,7 +90,7 @@ def svg(vin, codes, trips, vdd):
     for tick in (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2):
         out.append(f'<text x="{x(tick):.1f}" y="{height - bottom + 18}" text-anchor="middle">{tick:.1f}</text>')
     for k in range(1, 16):
-        ideal = 1.1 + k * 0.0625
+        ideal = measure.FULL_SCALE_LOW_V + k * measure.LSB_V
         out.append(f'<line x1="{x(ideal):.1f}" y1="{y(k - 1):.1f}" x2="{x(ideal):.1f}" y2="{y(k):.1f}" '
                    'stroke="gray" stroke-dasharray="2,2"/>')
     out.append(f'<path d="{"".join(path)}" fill="none" stroke="blue" stroke-width="1.5"/>')

@@ -14,6 +14,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
@@ -92,7 +94,7 @@ def ramp_x(t_s):
     """x = VIN / VDD of the committed ramp at time t_s, from its PWL."""
     words = re.search(r"(?m)^Vx x 0 PWL\((.*)\)$", BENCH.read_text())[1].split()
     times = [float(w[:-1]) * 1e-6 if w.endswith("u") else float(w) for w in words[::2]]
-    return float(__import__("numpy").interp(t_s, times, [float(w) for w in words[1::2]]))
+    return float(np.interp(t_s, times, [float(w) for w in words[1::2]]))
 
 
 def family_run(args):

@@ -160,7 +160,9 @@ def off(path):
     return {"i_off_na": max(abs(values[name]) for name in OFF_LEVELS) * 1e9}
 
 
-LSB_V = (2.1 - 1.1) / 16
+# Full scale of q4, 1.1 V to 2.1 V: transition k lies at 1.1 V + k LSB.
+FULL_SCALE_LOW_V = 1.1
+LSB_V = (2.1 - FULL_SCALE_LOW_V) / 16
 
 
 def predicted(path, sizes_path, cell_name, process, vdd_v, temp_c):
@@ -200,8 +202,6 @@ def latch(path):
 # Transfer and trips of the comparator array, from the quasi-static ramp
 
 ARRAY = decode.WORD
-# Low end of the full scale, 1.1 V: transition k lies at 1.1 V + k LSB.
-FULL_SCALE_LOW_V = 1.1
 # The ramp must start within this of 0 V and reach within this of VDD.
 RAMP_END_V = 1e-3
 
