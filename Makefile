@@ -20,7 +20,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 TABLES := build/tables/tt_m40C.npz build/tables/tt_27C.npz build/tables/tt_85C.npz
 TOOL := $(wildcard src/torsiz/*.py src/torsiz/layout/*.py src/torsiz/templates/*.j2 src/torsiz/kits/*.yaml)
 
-.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-q4 clean
+.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-array signoff-q4 clean
 
 all: slices
 
@@ -95,13 +95,18 @@ signoff-slices: slices
 	signoff run signoff/slices.toml | tee build/logs/signoff_slices.txt
 	tail -n 1 build/logs/signoff_slices.txt | grep -q '^SIGNOFF PASS'
 
+signoff-array: slices
+	mkdir -p build/logs
+	signoff run signoff/array.toml | tee build/logs/signoff_array.txt
+	tail -n 1 build/logs/signoff_array.txt | grep -q '^SIGNOFF PASS'
+
 # q4 is not built yet: its short form must end SIGNOFF OPEN, every open item on signoff/pending.
 signoff-q4:
 	mkdir -p build/logs
 	signoff run signoff/q4.toml | tee build/logs/signoff_q4.txt
 	tail -n 1 build/logs/signoff_q4.txt | grep -q '^SIGNOFF OPEN'
 
-test: pytest signoff-slices signoff-q4
+test: pytest signoff-slices signoff-array signoff-q4
 
 clean:
 	rm -rf build

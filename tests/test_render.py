@@ -367,5 +367,29 @@ def test_array_ramp_from_0_to_vdd_slow_across_every_trip():
     tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", text)
     assert float(tran[2][:-1]) * 1e-6 == pytest.approx(points[-1][0]) and tran[3] == f"{ramp['ceiling_us']}u"
     # rshunt is allowed here because neither bench reads a current
-    assert re.search(r"(?m)^\.option method=gear reltol=1e-3 itl1=500 itl4=200 trtol=1e3 rshunt=1e12 cshunt=\S+$", text)
+    assert re.search(r"(?m)^\.option method=gear reltol=1e-3 itl1=500 itl4=200 trtol=1e3 rshunt=1e12( cshunt=\S+)?$", text)
     assert "i(" not in text.split(".control")[1]
+
+
+def test_array_ramp_caps_every_inner_node_and_no_port():
+    data = slices_1_to(15)
+    texts = render.files(data, CASES / "slices.yaml")
+    bench = texts["benches/array15_transfer.sp"]
+    caps = {(k, path): value for k, path, value in re.findall(r"(?m)^Cin\d+ xdut\.(x\d\d)\.(\S+) 0 (\S+)$", bench)}
+    values = render.ARRAY_RAMP["inner_cap"]
+    # the nodes of each inverter's rendered netlist that are not its ports, then the latch side of the slice
+    expected = {}
+    for k in range(1, 16):
+        slice_text = texts[f"spice/slice{k:02d}.spice"]
+        for stage, inv in re.findall(r"(?m)^X(Q|S) \S+ EVAL EVALB \S+ VDD VSS (\S+)$", slice_text):
+            body = texts[f"spice/{inv}.spice"]
+            ports = set(re.search(r"(?m)^\.subckt \S+ (.*)$", body)[1].split())
+            nodes = {w for line in re.findall(r"(?m)^XM\S+ (.*)$", body) for w in line.split()[:4]}
+            expected |= {(f"x{k:02d}", f"x{stage.lower()}.{n}"): values[f"x{stage.lower()}"] for n in nodes - ports}
+        expected |= {(f"x{k:02d}", n): values["latch"] for n in ("out", "xl.x", "xl.xb")}
+        assert re.search(r"(?m)^XS Q \S+ \S+ OUT ", slice_text) and re.search(r"(?m)^XL OUT \S+ \S+ T ", slice_text)
+    latch = texts["spice/latch.spice"]
+    assert {"X", "XB"} <= {w for line in re.findall(r"(?m)^XM\S+ (.*)$", latch) for w in line.split()[:4]}
+    assert len(expected) > 100 and len(re.findall(r"(?m)^Cin", bench)) == len(expected)
+    assert caps == expected
+    assert bench.count("\nCin") == texts["benches/array15_trips.sp"].count("\nCin")

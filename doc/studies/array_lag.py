@@ -22,8 +22,8 @@ RUNS = ROOT / "build" / "studies" / "array_lag"
 JOBS = 3                      # ngspice runs at a time
 LSB = measure.LSB_V
 LIMIT_LSB = 0.02              # ramp and DC agree within this for every slice
-WINDOW = 0.02                 # V, the DC sweep runs this far either side of the ramp's T[k]
-DC_STEP = 2e-5                # V
+WINDOW = 0.04                 # V, the DC sweep runs this far either side of the ramp's T[k]
+DC_STEP = 4e-5                # V
 # (process, VDD in V, temperature in C): the typical point and the slowest corner of q4's short form
 POINTS = [("tt", 3.3, 27), ("ss", 3.0, -40)]
 SLICES = range(1, measure.ARRAY + 1)
@@ -145,7 +145,10 @@ def main():
     p(f"VIN = VDD * x rises to x = {ramp_of['x_low']} in "
       f"{ramp_of['lead_us']} us, then at {ramp_of['rate_mv_us']} mV/us")
     p(f"(at 3.3 V; the rate scales with VDD) to x = {ramp_of['x_high']}, then to VDD in {ramp_of['lead_us']} us, with a step "
-      f"ceiling of {ramp_of['ceiling_us']} us and the options `{re.search(r'(?m)^[.]option (.*)$', decks['trips'])[1]}`.")
+      f"ceiling of {ramp_of['ceiling_us']} us and the options `{re.search(r'(?m)^[.]option (.*)$', decks['trips'])[1]}`;")
+    caps = ramp_of["inner_cap"]
+    p(f"its bench capacitors are {caps['xq'][:-1]} pF on each inner stack node of the quantization inverters, "
+      f"{caps['xs'][:-1]} pF on each of the sharpeners and {caps['latch'][:-1]} pF on each sharpener output and latch node.")
     p(f"The reference is a DC sweep of the slice alone from {WINDOW * 1e3:g} mV below to {WINDOW * 1e3:g} mV above the "
       f"ramp's T[k], in steps of {DC_STEP * 1e6:g} uV,")
     p("with EVAL and LAT high and nothing else on VIN, read the same way (crossings interpolated between points).\n")

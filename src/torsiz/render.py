@@ -19,8 +19,9 @@ HOLD_CEILING = "10n"
 # Quasi-static ramp of the array's transfer and trips benches, VIN = VDD * x. The slow part holds the trips of
 # slice01 and slice15 at every supply, temperature and process (x = 0.33 to 0.633 in the slices' corner runs and
 # the tt predictions) with 0.02 below and 0.037 above to spare for mismatch. 1 mV a step of 1 us keeps a run
-# within 1,500 timepoints; 3 of q4's 9 short-form corners still stop (study "Where the array's ramp stops").
-ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "cshunt": "1e-13"}
+# within 1,500 timepoints. inner_cap: bench capacitors on the slices' inner nodes, without which ngspice stops
+# on "timestep too small" (study "Where the array's ramp stops"); cshunt, when set, goes on every node.
+ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "inner_cap": {"xq": "10p", "xs": "10p", "latch": "3p"}, "cshunt": "", "itl4": 200}
 
 
 def _um(value):
@@ -77,16 +78,34 @@ def _ramp_times(ramp, vdd_v=3.3):
                 step=f"{ramp['ceiling_us'] / 4:g}u", ceiling=f"{ramp['ceiling_us']:g}u")
 
 
-def _array_benches(env, common, row, out):
+def _inner_nodes(inv):
+    """The nodes of a clocked inverter that no port reaches: footer, header and the series nodes of both stacks."""
+    return (["nf1", *(f"nn{i}" for i in range(1, inv["n"]["stack"]))]
+            + ["ph1", *(f"pp{i}" for i in range(1, inv["p"]["stack"]))])
+
+
+def ramp_caps(name, cell):
+    """[(node below one slice, bench capacitance)] of the array's ramp benches for slice NAME: every inner stack
+    node of its quantization inverter (xq) and sharpener (xs), then the sharpener output and the latch's two nodes."""
+    inverters = sz.inverter_cells(name, cell)
+    caps = []
+    for stage, inv_name in (("xq", f"{name}_inv"), ("xs", sz.sharpener_cell(name, cell))):
+        caps += [(f"{stage}.{node}", ARRAY_RAMP["inner_cap"][stage]) for node in _inner_nodes(inverters[inv_name])]
+    return caps + [(node, ARRAY_RAMP["inner_cap"]["latch"]) for node in ("out", "xl.x", "xl.xb")]
+
+
+def _array_benches(env, common, sizes, row, out):
     """The transfer and trips benches of the array, when its row holds exactly the slices of taps 1 to 15."""
     taps = [tap for _, tap in row]
     if taps != list(range(1, 16)):
         return
     cell = array_cell(row)
     ramp = _ramp_times(ARRAY_RAMP)
+    caps = [(f"{instance(tap).lower()}.{node}", value) for name, tap in row
+            for node, value in ramp_caps(name, sizes["cells"][name])]
     for bench in ("transfer", "trips"):
         out[f"benches/{cell}_{bench}.sp"] = env.get_template("array15_ramp.sp.j2").render(
-            common, bench=bench, cell=cell, slices=taps, ramp=ramp)
+            common, bench=bench, cell=cell, slices=taps, ramp=ramp, caps=caps)
 
 
 def files(sizes, source):
@@ -111,7 +130,7 @@ def files(sizes, source):
     row = array_slices(sizes)
     if row:
         out[f"spice/{array_cell(row)}.spice"] = _array(env, common, sizes, row, out)
-        _array_benches(env, common, row, out)
+        _array_benches(env, common, sizes, row, out)
     return out
 
 

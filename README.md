@@ -27,7 +27,10 @@ and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
 3. `signoff run signoff/slices.toml`: DRC, LVS and extraction of every slice, its quantization
    inverter, the latch and a strip of two slices; each slice's rows on the extracted layout; and the
    fault "Wn and Wp swapped in the solver's output". It must end in SIGNOFF PASS.
-4. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
+4. `signoff run signoff/array.toml`: DRC, LVS and extraction of array15, and q4's rows 1, 2 and 5 on
+   its extracted layout at the 9 corners of q4's short form, with 40 mismatch samples. It must end in
+   SIGNOFF PASS.
+5. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
    specification. q4 is not built yet, so it must end in SIGNOFF OPEN, with every open item on
    signoff/pending.
 
@@ -117,9 +120,9 @@ stays as the unit tests' input.
 ## The array of slices
 
 array15 places the 15 slices side by side at their pitch (5,934 um2); `torsiz render` and `torsiz layout`
-write it with the slices, and its DRC, LVS and extraction run in signoff/slices.toml. The transfer and
-trips benches ramp VIN from 0 V to VDD (designs/q4/benches/array15_*.sp); torsiz.decode turns the
+write it with the slices. The transfer and trips benches ramp VIN from 0 V to VDD
+(designs/q4/benches/array15_*.sp), with bench capacitors on the slices' inner nodes so that ngspice does
+not stop on "timestep too small" (study "Where the array's ramp stops"); torsiz.decode turns the
 thermometer word into Gray and binary codes. signoff/array.toml holds the array's rows (missing codes,
-reversals, DNL, mismatch yield, trips against the predictions) and is not run in CI: the ramp stops on
-"timestep too small" at 3 of 9 corners, which the study "Where the array's ramp stops" traces to the
-kit's impact ionization model. The datasheet of its one run is doc/array.md.
+reversals, DNL, mismatch yield, trips against the predictions), with its own DRC, LVS and extraction of
+array15, and `make test` runs it whole. The datasheet of one run is doc/array.md.
