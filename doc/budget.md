@@ -55,34 +55,48 @@ moved by at most 31 uV), hold 1.04 s, off 0.94 s, itrip 0.32 s, latch_hold 0.1 s
 ## The array of slices
 
 array15, the 15 slices side by side at their pitch, measures 5,933.6 um2 in signoff's area figure (run 6
-above): 0.0059 mm2, 15 % of q4's 0.04 mm2. Its DRC, LVS and extraction run in signoff/slices.toml.
+above): 0.0059 mm2, 15 % of q4's 0.04 mm2. signoff/array.toml runs its DRC, LVS and extraction and its
+rows in CI.
 
-The transfer and trips ramps are not in CI. Counts of the committed transfer bench (VIN at 1 mV/us
-across the taps, 1 us step ceiling, cshunt 1e-13 F) on the extracted array15, ngspice alone, one thread,
-from the study "Where the array's ramp stops": at the 6 corners where the ramp reaches its end, 1,244 to
-1,274 timepoints (within 1,500), 4,114 to 7,156 Newton iterations and 15.9 to 27.8 s of analysis. The other
-3 corners stop on "timestep too small". The array's configuration would run 9 transfer, 9 trips and 40
-mismatch ramps, about 58 x 24 s = 1,390 core-seconds with its DRC, LVS and extraction (about 50 s), within
-the 1,500 it may use, against the 1,740 that architecture section 7 planned for 58 ramps of 30 s.
+Counts of the transfer bench (VIN at 1 mV/us across the taps, 1 us step ceiling, Gear, trtol 1e3, itl4
+200, rshunt 1e12; bench capacitors of 10 pF on each inner stack node of the quantization inverters and
+sharpeners and 3 pF on each sharpener output and latch node, 437 in all) on the extracted array15, ngspice
+alone, one thread, from the study "Where the array's ramp stops": 1,244 to 1,253 timepoints (within
+1,500) and 3,764 to 4,866 Newton iterations at the 9 corners, every run to the end of the ramp. That study
+ran 6 ngspice runs on 4 cores beside other work, so its seconds (15 to 38 s of analysis) are high; the
+study "Lag of the array's ramp" ran the schematic ramp in 14.6 and 15.7 s.
 
-What was tried on 2026-12-23, each on the extracted array at tt 3.3 V 27 C unless named; items 2 and 3
-are scratch decks run in ngspice alone, one thread, and not kept, except the 9-corner run of the committed
-bench, which the study repeats:
-1. VIN at 0.125 mV/us, 8 us ceiling, Gear, reltol 1e-4, cshunt 1e-13 F: `signoff run signoff/array.toml`
-   took 1,194 s held to 2 cores; 5 of 18 corner runs stopped; 2,661 timepoints at tt. With backward Euler
-   and 200 iterations a step the schematic runs completed at tt and ss 3.0 V -40 C, with 18,047 and
-   22,734 timepoints (139 s and 166 s a run): 12 times the count.
-2. VIN at 1 mV/us, 2 us ceiling (Gear, trapezoidal or backward Euler; trtol 50; abstol 1e-10; vntol 1e-4;
-   gmin 1e-10; rshunt 1e9; cshunt 1e-15, 1e-14 or 1e-13 F): each run stopped between VIN = 1.11 and 1.24 V,
-   at or just before the first or second trip. With a 1 us ceiling and no cshunt, Gear, trapezoidal and
-   backward Euler stopped in the lead-in (VIN near 0.45 V).
-3. As 2 with trtol 1e3, 200 iterations a step and a 1 us ceiling: at tt, cshunt 1e-14 F completed, 2e-14
-   and 3e-14 F stopped. Over the 9 corners, cshunt 1e-13 F (the committed bench) completed 6; 5e-14 F
-   completed 5 with backward Euler and 3 with Gear. The lag against a DC sweep is 4.2 mV (0.068 LSB,
-   study "Lag of the array's ramp"), over the 0.02 LSB the lag check allows.
+| # | run | cores | wall | groups as printed | verdict |
+|---|---|---|---|---|---|
+| 1 | `signoff run signoff/array.toml` held to cores 0 and 1 (tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI") | 2 | 571 s | drc 32 s, lvs 2 s, pex 2 s, spec 551 s | PASS |
+| 2 | the same configuration inside run 7 of "CI after the venv set-up" | 2 | | drc 13 s, lvs 9 s, pex 9 s, spec 570 s | PASS |
 
-The study "Where the array's ramp stops" finds the cause: with the PSP switch swimpact set to 0 in a
-copy of the kit's model cards, 0 of 270 single-slice ramps stop, against 61 of 270 with the kit's cards.
+Run 1 used at most 2 x 571 = 1,142 core-seconds, within the 1,500 the array may use (architecture section 7
+planned 1,740 for 58 ramps of 30 s). Its 58 ramps (9 transfer, 9 trips, 40 mismatch samples) average
+about 19 s each.
+
+What was tried, each a `signoff run signoff/array.toml -j 6` (58 ramps) unless named; the capacitors are
+given as quantization inverter / sharpener / sharpener output and latch:
+1. VIN at 0.125 mV/us, 8 us ceiling, Gear, reltol 1e-4, cshunt 1e-13 F and no capacitors: 1,194 s held to
+   2 cores; 5 of 18 corner runs stopped on "timestep too small"; 2,661 timepoints at tt.
+2. VIN at 1 mV/us, 1 or 2 us ceiling, in ngspice alone at tt: Gear, trapezoidal or backward Euler;
+   trtol 50; abstol 1e-10; vntol 1e-4; gmin 1e-10; rshunt 1e9; cshunt 1e-15 to 1e-13 F: each stopped at or
+   just before the first or second trip.
+3. The bench before this one: trtol 1e3, cshunt 1e-13 F: 3 of 9 corners and 15 of 40 mismatch samples
+   stopped. The study "Where the array's ramp stops" shows that with the PSP switch swimpact set to 0 in a
+   copy of the kit's model cards no single-slice ramp stops.
+4. Capacitors on the inner nodes, no cshunt, trtol 1e3. 3 pF / 3 pF / none: 1 of 40 samples stopped;
+   3 pF / 3 pF / none with cshunt 1e-14 F: 2 of 40; 10 pF / 1 pF / none: tt 3.6 V 85 C stopped; 3 pF / 3 pF /
+   none with itl4 30: 3 runs stopped on latch nodes; 3 pF / 3 pF / 1 pF: 1 of 40; 10 pF / 3 pF / 3 pF: 1 of
+   40, and 0 of 58 with another draw of mismatch samples (`--seed 2 --only spec`).
+5. 10 pF / 10 pF / 3 pF (the committed bench): 0 of 58 stopped, and 0 of 58 with `--seed 2 --only spec`.
+
+The trouble node that ngspice named at each stop was an inner node of a slice (a stack node, the
+sharpener's output or a latch node), and the study "Where the array's ramp stops" gives the reason read in
+ngspice's source. The price is lag: against a DC sweep of each slice alone, T[k] lags by 7 to 23 mV and
+Q_k by at most 4.2 mV (study "Lag of the array's ramp"), against 4.2 mV and 3.6 mV with the bench of
+item 3 and the 0.02 LSB (1.25 mV) that the lag check allows. The lag check is not met; the datasheet
+(doc/array.md) says what the lag does to its figures.
 
 ## Seconds per run and per point
 
@@ -160,6 +174,7 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 | 4 | as 1 but held to cores 0 and 1, on the tree of the commit "Budget: run 5's groups as printed" | 2 | 346 s | pytest 62.8 s | signoff run signoff/slices.toml: SIGNOFF PASS |
 | 5 | as 4, on the tree of the commit "The array of the 15 slices: cell, ramp benches, decoder and transfer measure; DRC, LVS and extraction in CI" | 2 | 391 s | pytest 76.7 s (448 tests) | signoff run signoff/slices.toml with array15: SIGNOFF PASS |
 | 6 | as 4, on the tree of the commit "Array: where its ramp stops, its lag, its datasheet; budget of the array and its ramp" | 2 | 386 s | pytest 70.2 s (448 tests) | signoff run signoff/slices.toml with array15: SIGNOFF PASS |
+| 7 | as 4, on the tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI" | 2 | 985 s | pytest 78.2 s (449 tests) | slices.toml (spec 223 s, faults 29 s): SIGNOFF PASS; array.toml (spec 570 s): SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
