@@ -367,7 +367,7 @@ def test_array_ramp_from_0_to_vdd_slow_across_every_trip():
     tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", text)
     assert float(tran[2][:-1]) * 1e-6 == pytest.approx(points[-1][0]) and tran[3] == f"{ramp['ceiling_us']}u"
     # rshunt is allowed here because neither bench reads a current
-    assert re.search(r"(?m)^\.option method=gear reltol=1e-3 itl1=500 itl4=200 trtol=1e3 rshunt=1e12( cshunt=\S+)?$", text)
+    assert re.search(r"(?m)^\.option method=gear reltol=1e-3 itl1=500 itl4=200 trtol=1e3 rshunt=1e12$", text)
     assert "i(" not in text.split(".control")[1]
 
 

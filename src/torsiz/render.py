@@ -20,8 +20,8 @@ HOLD_CEILING = "10n"
 # slice01 and slice15 at every supply, temperature and process (x = 0.33 to 0.633 in the slices' corner runs and
 # the tt predictions) with 0.02 below and 0.037 above to spare for mismatch. 1 mV a step of 1 us keeps a run
 # within 1,500 timepoints. inner_cap: bench capacitors on the slices' inner nodes, without which ngspice stops
-# on "timestep too small" (study "Where the array's ramp stops"); cshunt, when set, goes on every node.
-ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "inner_cap": {"xq": "10p", "xs": "10p", "latch": "3p"}, "cshunt": "", "itl4": 200}
+# on "timestep too small" (study "Where the array's ramp stops").
+ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "inner_cap": {"xq": "10p", "xs": "10p", "latch": "3p"}}
 
 
 def _um(value):
