@@ -89,3 +89,8 @@ def error_lsb(word, path):
         raise MeasureError(f"a decoder path is gray or direct, not {path!r}")
     code = paths[path](word)
     return min(abs(code - near) for near in nearest_codes(word))
+
+
+def sparkle_words():
+    """The words of the sparkle bench, in its order: the 16 valid words, then every single-bubble word."""
+    return [valid(code) for code in range(WORD + 1)] + bubble_words()

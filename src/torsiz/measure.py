@@ -365,8 +365,70 @@ def _slice_post(argv):
     return slice_trip(_signoff_file(argv[2:], "trip.dat"), argv[0], argv[1])
 
 
+# Sparkle bench of the encoder
+
+SPARKLE_OUT = ["v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+SPARKLE_CHAIN = ["v(xdut.q3)", "v(xdut.d2)", "v(xdut.d1)", "v(xdut.d0)"]
+
+
+def _rises(time, y, level):
+    return [at_index(time, row) for row, rising in _crossings(y, level) if rising]
+
+
+def _last_change(time, ys, level, start, stop):
+    """Time from start to the last crossing of level by any of ys in [start, stop), 0 when none crosses."""
+    times = [at_index(time, row) for y in ys for row, _ in _crossings(y, level)]
+    inside = [t for t in times if start <= t < stop]
+    return max(inside) - start if inside else 0.0
+
+
+def sparkle_figures(outputs, words):
+    """Code errors and the Gray and direct errors of the bubble words, from the codes the encoder gave."""
+    if len(outputs) != len(words):
+        raise MeasureError(f"{len(outputs)} codes for {len(words)} words")
+    valid = [decode.valid(code) for code in range(ARRAY + 1)]
+    bubbles = [(code, word) for code, word in zip(outputs, words) if word not in valid]
+    if not bubbles:
+        raise MeasureError("no word with a bubble among the words")
+    return {
+        "code_errors": float(sum(code != decode.binary(word) for code, word in zip(outputs, words))),
+        "gray_error_lsb": float(max(min(abs(code - near) for near in decode.nearest_codes(word))
+                                    for code, word in bubbles)),
+        "direct_error_lsb": float(max(decode.error_lsb(word, "direct") for _, word in bubbles)),
+        "words": float(len(words)),
+    }
+
+
+def sparkle(path):
+    """B sampled before the next PG, one word a PB cycle, against the behavioural decoder; PG to the binary chain
+    settled and PB to B settled, the latest over the cycles."""
+    d = read_wrdata(path, ["time", "v(pg)", "v(pb)", *SPARKLE_OUT, *SPARKLE_CHAIN, "v(vdd)"])
+    time, vdd = d["time"], float(np.median(d["v(vdd)"]))
+    if not vdd > 0:
+        raise MeasureError(f"{path}: VDD is {vdd:g} V, not a supply")
+    level = vdd / 2
+    pg, pb = _rises(time, d["v(pg)"], level), _rises(time, d["v(pb)"], level)
+    words = decode.sparkle_words()
+    if len(pb) != len(words) or len(pg) != len(words):
+        raise MeasureError(f"{path}: {len(pg)} PG and {len(pb)} PB edges for {len(words)} words")
+    if any(not a < b for a, b in zip(pg, pb)) or any(not b < a for b, a in zip(pb, pg[1:])):
+        raise MeasureError(f"{path}: PG and PB do not take turns, PG first")
+    samples = pg[1:] + [float(time[-1])]
+    codes_out = []
+    for when in samples:
+        bits = [float(np.interp(when, time, d[name])) >= level for name in SPARKLE_OUT]
+        codes_out.append(8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
+    figures = sparkle_figures(codes_out, words)
+    figures["t_pg_to_chain_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_CHAIN], level, a, b)
+                                            for a, b in zip(pg, samples))
+    figures["t_pb_to_b_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_OUT], level, a, b)
+                                        for a, b in zip(pb, samples))
+    return figures
+
+
 POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat"),
-         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat"), "transfer": (transfer, "transfer.dat")}
+         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat"), "transfer": (transfer, "transfer.dat"),
+         "sparkle": (sparkle, "sparkle.dat")}
 SIZED_POSTS = {"predicted": _predicted_post, "slice": _slice_post}
 ARRAY_POSTS = {"trips": _trips_post}
 USAGE = (f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | {{{','.join(SIZED_POSTS)}}} SIZES CELL [FILE]"
