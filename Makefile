@@ -62,11 +62,12 @@ $(Q4)/slices.toml: $(Q4_SIZES) signoff/slices.py | $(VENV_READY)
 	$(PYTHON) signoff/slices.py $(Q4_SIZES) > $@
 
 # Magic runs the inverters and the latch first, then the slices that read their .mag, then the pair,
-# then the array.
+# then the array; then the encoder's inverter and xor2, then the register that reads the inverter and the latch.
 $(Q4)/gds.done: $(Q4)/layout.done $(Q4)/render.done
 	mkdir -p build/mag build/gds build/logs
 	for tcl in $(Q4)/layout/*_inv.tcl $$(ls $(Q4)/layout/*_shp.tcl 2>/dev/null) $(Q4)/layout/latch.tcl $(Q4)/layout/slice[0-9][0-9].tcl $(Q4)/layout/slice_pair.tcl \
-	    $$(ls $(Q4)/layout/array[0-9]*.tcl 2>/dev/null); do \
+	    $$(ls $(Q4)/layout/array[0-9]*.tcl 2>/dev/null) \
+	    $$(ls $(Q4)/layout/inverter.tcl $(Q4)/layout/xor2.tcl $(Q4)/layout/register.tcl 2>/dev/null); do \
 	  cell=$$(basename $$tcl .tcl); rm -f build/gds/$$cell.gds; \
 	  $(MAGIC) $$tcl > build/logs/magic_$$cell.log 2>&1 < /dev/null; \
 	  test -s build/gds/$$cell.gds || { echo "make: Magic wrote no build/gds/$$cell.gds (build/logs/magic_$$cell.log)"; exit 1; }; \

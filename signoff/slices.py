@@ -158,6 +158,27 @@ cell = "{name}"
 about = "worst |T - its rail| / VDD over 19.4 us with EVAL and LAT low while VIN moves rail to rail"
 '''
 
+ENCODER = '''
+# The encoder's cells (drc, lvs, pex): the inverter, the exclusive OR, and the register of two latches.
+[[cell]]
+name = "inverter"
+layout = "build/gds/inverter.gds"
+schematic = "build/q4/spice/inverter.spice"
+ports = "A Y VDD VSS"
+
+[[cell]]
+name = "xor2"
+layout = "build/gds/xor2.gds"
+schematic = "build/q4/spice/xor2.spice"
+ports = "A B Y VDD VSS"
+
+[[cell]]
+name = "register"
+layout = "build/gds/register.gds"
+schematic = "build/q4/spice/register.spice"
+ports = "D CK Q VDD VSS"
+'''
+
 TAIL = '''
 # The strip of the narrowest and the widest slice side by side: the pitch tiles (drc, lvs, pex).
 [[cell]]
@@ -225,6 +246,8 @@ def main():
         out.append(SLICE.format(k=k, kk=f"{k:02d}", name=name, tap_v=float(cell["target"]["vm_v"]),
                                 lsb_mv=round(float(flash["lsb_v"]) * 1e3, 6), post=POST, sizes=SIZES, points=POINTS,
                                 ids_ua=ids_ua, i_min=round(ids_ua * 0.8, 6), i_max=round(ids_ua * 1.2, 6)))
+    if "encoder" in sizes:
+        out.append(ENCODER)
     middle = slices[len(slices) // 2][1]["tap"]
     taps = sorted(int(cell["tap"]) for _, cell in slices)
     ports = ["VIN", "EVAL", "EVALB", "LAT", "LATB", *(f"Q{k}" for k in taps), *(f"T{k}" for k in taps), "VDD", "VSS"]

@@ -1,5 +1,7 @@
 """The encoder's gate list, the sparkle bench's sources and its post."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -159,3 +161,38 @@ def test_figures_need_as_many_codes_as_words_and_a_bubble():
         measure.sparkle_figures([0] * 211, words)
     with pytest.raises(MeasureError, match="no word with a bubble"):
         measure.sparkle_figures(list(range(16)), words[:16])
+
+
+def rendered():
+    import copy
+
+    import yaml
+
+    from conftest import CASES
+    from torsiz import flash, render, sizes as sz
+    data = yaml.safe_load((CASES / "slices.yaml").read_text())
+    data["encoder"] = copy.deepcopy(flash.ENCODER)
+    return render.files(sz.validate(data, "test"), CASES / "slices.yaml")
+
+
+def test_render_writes_the_encoder_of_its_gates():
+    text = rendered()["spice/encoder.spice"]
+    ports = re.search(r"(?m)^\.subckt encoder (.*)$", text)[1].split()
+    assert ports == [f"T{k}" for k in range(1, 16)] + ["PG", "PB", "B3", "B2", "B1", "B0", "VDD", "VSS"]
+    lines = re.findall(r"(?m)^X(\S+) (.*) VDD VSS (xor2|register)$", text)
+    assert [(name, words.split(), cell) for name, words, cell in lines] == [
+        (name, [*inputs, output], kind) for kind, name, inputs, output in encoder.gates()]
+
+
+def test_render_writes_the_sparkle_bench():
+    texts = rendered()
+    bench = texts["benches/encoder_sparkle.sp"]
+    includes = re.findall(r"(?m)^\.include \.\./spice/(\S+)\.spice$", bench)
+    assert includes == ["inverter", "latch", "xor2", "register", "encoder"]
+    assert all(f"spice/{name}.spice" in texts for name in includes)
+    sources = encoder.sparkle_sources()
+    assert all(f"\nV{net} {net} 0 PWL({pwl})\n" in bench for net, pwl in sources.items()) and len(sources) == 15
+    stop = re.search(r"(?m)^tran \S+ (\d+)n 0 \S+$", bench)[1]
+    assert int(stop) == 212 * T["period_ns"]
+    assert re.search(r"(?m)^wrdata sparkle\.dat " + re.escape(" ".join(
+        ["v(pg)", "v(pb)", *measure.SPARKLE_OUT, *measure.SPARKLE_CHAIN, "v(vdd)"])) + "$", bench)

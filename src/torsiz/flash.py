@@ -10,6 +10,17 @@ BITS = (2, 6)
 CORNER = "tt"
 TEMP_C = 27.0
 
+# Encoder cells, every device at the kit's least width and length, so that each edge switches the least charge.
+# The register's clock inverter is the encoder's inverter, and its two latches are the slices' latch.
+ENCODER = {
+    "inverter": {"n": {"w_um": 0.3, "l_um": 0.45}, "p": {"w_um": 0.3, "l_um": 0.4}},
+    "xor2": {
+        "input": {"n": {"w_um": 0.3, "l_um": 0.45}, "p": {"w_um": 0.3, "l_um": 0.4}},
+        "mux": {"n": {"w_um": 0.3, "l_um": 0.45}, "p": {"w_um": 0.3, "l_um": 0.4}},
+        "output": {"n": {"w_um": 0.3, "l_um": 0.45}, "p": {"w_um": 0.3, "l_um": 0.4}},
+    },
+}
+
 
 def parse_fs(text):
     """(low, high) in V from LO:HI."""
@@ -76,6 +87,7 @@ def run(kit_name, folder, bits, low, high, ids, l_um):
         "flash": {"bits": bits, "fs_v": [low, high], "lsb_v": lsb, "ids_ua": ids * 1e6, "l_um": l_um},
         "tables": used,
         "latch": copy.deepcopy(LATCH),
+        "encoder": copy.deepcopy(ENCODER),
         "cells": cells,
     }
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import __version__, kit as kits, sizes as sz
+from . import __version__, decode, encoder, kit as kits, sizes as sz
 from .layout.array import array_cell, array_slices, instance
 
 # VIN step of the DC benches, as a share of VDD: 1e-4 of 3.3 V is 0.33 mV, 10,001 points.
@@ -94,6 +94,24 @@ def ramp_caps(name, cell):
     return caps + [(node, ARRAY_RAMP["inner_cap"]["latch"]) for node in ("out", "xl.x", "xl.xb")]
 
 
+def _encoder(env, common, sizes, out):
+    """The encoder's inverter, xor2 and register, the encoder of their gates and its sparkle bench."""
+    cells = sizes["encoder"]
+    out[f"spice/{sz.INVERTER_CELL}.spice"] = env.get_template("inverter.spice.j2").render(
+        common, cell=sz.INVERTER_CELL, inv=cells[sz.INVERTER_CELL])
+    out[f"spice/{sz.XOR_CELL}.spice"] = env.get_template("xor2.spice.j2").render(
+        common, cell=sz.XOR_CELL, x=cells[sz.XOR_CELL])
+    out[f"spice/{sz.REGISTER_CELL}.spice"] = env.get_template("register.spice.j2").render(
+        common, cell=sz.REGISTER_CELL, inverter=sz.INVERTER_CELL, latch=sz.LATCH_CELL)
+    out[f"spice/{sz.ENCODER_CELL}.spice"] = env.get_template("encoder.spice.j2").render(
+        common, cell=sz.ENCODER_CELL, gates=encoder.gates(), cells={"xor2": sz.XOR_CELL, "register": sz.REGISTER_CELL})
+    timing = encoder.SPARKLE
+    out[f"benches/{sz.ENCODER_CELL}_sparkle.sp"] = env.get_template("encoder_sparkle.sp.j2").render(
+        common, cell=sz.ENCODER_CELL, t=timing, sources=encoder.sparkle_sources(),
+        stop_ns=len(decode.sparkle_words()) * timing["period_ns"],
+        includes=[sz.INVERTER_CELL, sz.LATCH_CELL, sz.XOR_CELL, sz.REGISTER_CELL, sz.ENCODER_CELL])
+
+
 def _array_benches(env, common, sizes, row, out):
     """The transfer and trips benches of the array, when its row holds exactly the slices of taps 1 to 15."""
     taps = [tap for _, tap in row]
@@ -131,6 +149,8 @@ def files(sizes, source):
     if row:
         out[f"spice/{array_cell(row)}.spice"] = _array(env, common, sizes, row, out)
         _array_benches(env, common, sizes, row, out)
+    if "encoder" in sizes:
+        _encoder(env, common, sizes, out)
     return out
 
 

@@ -18,6 +18,12 @@ MAX_STACK = 20
 KINDS = ("comparator", "slice")
 LATCH_CELL = "latch"
 LATCH_PARTS = ("input", "feedback", "first", "second")
+INVERTER_CELL = "inverter"
+XOR_CELL = "xor2"
+REGISTER_CELL = "register"
+ENCODER_CELL = "encoder"
+ENCODER_CELLS = (INVERTER_CELL, XOR_CELL, REGISTER_CELL, ENCODER_CELL)
+XOR_PARTS = ("input", "mux", "output")
 
 
 def _need(mapping, key, where, kind):
@@ -58,19 +64,29 @@ def _inverter(data, where, kit):
     return out
 
 
+def _pair(data, where, kit):
+    """An nMOS and a pMOS, each of one width and length."""
+    out = {}
+    for kind in ("n", "p"):
+        dev = _need(data, kind, where, dict)
+        w_um = _need(dev, "w_um", f"{where}.{kind}", float)
+        l_um = _need(dev, "l_um", f"{where}.{kind}", float)
+        kit.check_size(kind, w_um, l_um, f"{where}.{kind}")
+        out[kind] = {"w_um": w_um, "l_um": l_um}
+    return out
+
+
 def _latch(data, where, kit):
     """The slices' static latch: four parts, each an nMOS and a pMOS of one width and length."""
-    out = {}
-    for part in LATCH_PARTS:
-        pair = _need(data, part, where, dict)
-        out[part] = {}
-        for kind in ("n", "p"):
-            dev = _need(pair, kind, f"{where}.{part}", dict)
-            w_um = _need(dev, "w_um", f"{where}.{part}.{kind}", float)
-            l_um = _need(dev, "l_um", f"{where}.{part}.{kind}", float)
-            kit.check_size(kind, w_um, l_um, f"{where}.{part}.{kind}")
-            out[part][kind] = {"w_um": w_um, "l_um": l_um}
-    return out
+    return {part: _pair(_need(data, part, where, dict), f"{where}.{part}", kit) for part in LATCH_PARTS}
+
+
+def _encoder(data, where, kit):
+    """The encoder's inverter and xor2 (input inverters, transmission-gate mux, output inverter)."""
+    xor2 = _need(data, XOR_CELL, where, dict)
+    return {INVERTER_CELL: _pair(_need(data, INVERTER_CELL, where, dict), f"{where}.{INVERTER_CELL}", kit),
+            XOR_CELL: {part: _pair(_need(xor2, part, f"{where}.{XOR_CELL}", dict), f"{where}.{XOR_CELL}.{part}", kit)
+                       for part in XOR_PARTS}}
 
 
 def validate(data, source="sizes"):
@@ -118,6 +134,14 @@ def validate(data, source="sizes"):
         if LATCH_CELL in out["cells"] or any(LATCH_CELL == sub for name, cell in out["cells"].items()
                                              for sub in inverter_cells(name, cell)):
             raise InputError(f"{source}: the cell name {LATCH_CELL!r} belongs to the slices' latch")
+    if "encoder" in data:
+        if "latch" not in out:
+            raise InputError(f"{source}: the encoder's register needs the slices' latch (the top-level mapping latch)")
+        out["encoder"] = _encoder(_need(data, "encoder", source, dict), f"{source}: encoder", kit)
+        taken = [name for name in ENCODER_CELLS if name in out["cells"] or any(
+            name == sub for cell_name, cell in out["cells"].items() for sub in inverter_cells(cell_name, cell))]
+        if taken:
+            raise InputError(f"{source}: the cell name {taken[0]!r} belongs to the encoder")
     if "flash" in data:
         out["flash"] = _need(data, "flash", source, dict)
     tabs = data.get("tables", [])

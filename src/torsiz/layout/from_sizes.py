@@ -6,12 +6,14 @@ from .. import sizes as sz
 from ..errors import InputError
 from .array import array_cell, array_slices, array_tcl
 from .comparator import comparator_tcl
+from .encoder import inverter_tcl as static_inverter_tcl, register_plan, register_tcl, xor2_tcl
 from .inverter import inverter_tcl
 from .latch import latch_tcl
 from .slice import pair_tcl, plan, slice_tcl
 
 # Run order in Magic: CELL_inv, CELL_shp and latch first, then each comparator or slice CELL, then slice_pair,
-# then the array of every slice.
+# then the array of every slice; the encoder's inverter and xor2, then the register that reads the inverter and
+# the latch.
 
 
 def files(sizes):
@@ -50,7 +52,21 @@ def files(sizes):
     row = array_slices(sizes)
     if row:
         out[f"layout/{array_cell(row)}.tcl"] = array_tcl(array_cell(row), row, floor)
+    if "encoder" in sizes:
+        out |= _encoder(sizes)
     return out
+
+
+def _encoder(sizes):
+    encoder = sizes["encoder"]
+    try:
+        return {f"layout/{sz.INVERTER_CELL}.tcl": static_inverter_tcl(sz.INVERTER_CELL, encoder[sz.INVERTER_CELL]),
+                f"layout/{sz.XOR_CELL}.tcl": xor2_tcl(sz.XOR_CELL, encoder[sz.XOR_CELL]),
+                f"layout/{sz.REGISTER_CELL}.tcl": register_tcl(
+                    sz.REGISTER_CELL, sz.LATCH_CELL, sz.INVERTER_CELL,
+                    register_plan(sizes["latch"], encoder[sz.INVERTER_CELL]))}
+    except ValueError as error:
+        raise InputError(str(error)) from None
 
 
 def write(sizes_path, outdir):

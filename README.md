@@ -126,3 +126,15 @@ not stop on "timestep too small" (study "Where the array's ramp stops"); torsiz.
 thermometer word into Gray and binary codes. signoff/array.toml holds the array's rows (missing codes,
 reversals, DNL, mismatch yield, trips against the predictions), with its own DRC, LVS and extraction of
 array15, and `make test` runs it whole. The datasheet of one run is doc/array.md.
+
+## The encoder
+
+The encoder turns T1..T15 into Gray code through a tree of xor2 cells, holds it in a register on PG,
+turns it into binary through a chain of three xor2 and holds B3..B0 in a register on PB. Its cells
+are torsiz's own: an inverter, xor2 (10 devices: input inverters, a transmission-gate mux and an
+output inverter) and a master-slave register of two slice latches and the inverter, all at the
+kit's least hv sizes. `torsiz flash` writes their sizes, `torsiz render` their netlists, the encoder's
+netlist and its sparkle bench, and `torsiz layout` the three cells; signoff/slices.toml runs their
+DRC, LVS and extraction. The encoder itself is not laid out yet, so its sparkle bench runs on the
+schematic (study "Sparkle bench of the encoder"). torsiz.decode holds the behavioural Gray and
+direct 1-of-n paths that the bench is judged against.
