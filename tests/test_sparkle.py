@@ -192,7 +192,7 @@ def test_render_writes_the_sparkle_bench():
     assert all(f"spice/{name}.spice" in texts for name in includes)
     sources = encoder.sparkle_sources()
     assert all(f"\nV{net} {net} 0 PWL({pwl})\n" in bench for net, pwl in sources.items()) and len(sources) == 15
-    stop = re.search(r"(?m)^tran \S+ (\d+)n 0 \S+$", bench)[1]
+    stop = re.search(r"(?m)^tran \S+ (\d+)n 0 \S+ uic$", bench)[1]
     assert int(stop) == 212 * T["period_ns"]
     assert re.search(r"(?m)^wrdata sparkle\.dat " + re.escape(" ".join(
         ["v(pg)", "v(pb)", *measure.SPARKLE_OUT, *measure.SPARKLE_CHAIN, "v(vdd)"])) + "$", bench)
