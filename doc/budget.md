@@ -98,6 +98,14 @@ Q_k by at most 4.2 mV (study "Lag of the array's ramp"), against 4.2 mV and 3.6 
 item 3 and the 0.02 LSB (1.25 mV) that the lag check allows. The lag check is not met; the datasheet
 (doc/array.md) says what the lag does to its figures.
 
+## The encoder's cells
+
+Areas in signoff's figures (`signoff run signoff/slices.toml -j 4` of 2026-12-23, on the working tree then
+committed as "Encoder cells: inverter, xor2 and register drawn and signed off; the encoder's netlist and sparkle bench
+rendered"): inverter 10.9 um2, xor2 29.8 um2, register 144.0 um2. The encoder's 14 xor2 and 8 registers
+hold 1,569 um2 before routing, 4 % of q4's 0.04 mm2; its own layout is not drawn yet. The register is
+large because it reuses the slices' latch, whose first inverter is 4 um long.
+
 ## Seconds per run and per point
 
 Measured by running the deck that signoff wrote (tt, 3.3 V, 27 C, extracted netlist) in ngspice
