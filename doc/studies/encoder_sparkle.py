@@ -108,7 +108,7 @@ def main():
     for error in sorted({decode.error_lsb(w, path) for w in bubbles for path in ("gray", "direct")}):
         p(f"| {error} | {sum(decode.error_lsb(w, 'gray') == error for w in bubbles)} | "
           f"{sum(decode.error_lsb(w, 'direct') == error for w in bubbles)} |")
-    p(f"\nOne word by hand: {''.join(map(str, HAND))} (3 ones and a 1 at T12). G3 = T8 = 0, G2 = T4 ^ T12 = 1,")
+    p(f"\nA hand calculation of one word: {''.join(map(str, HAND))} (3 ones and a 1 at T12). G3 = T8 = 0, G2 = T4 ^ T12 = 1,")
     p("G1 = T2 ^ T6 ^ T10 ^ T14 = 1, G0 = T1 ^ T3 ^ ... ^ T15 = 0, so G = 0110 and b = 0100 = 4; the nearest valid word is")
     p(f"3, so the Gray error is 1 LSB. The transistors gave {' and '.join(map(str, hand))} ("
       f"{', '.join(label(pt) for pt in POINTS)}); the direct path gives {decode.direct(HAND)}, an error of "

@@ -8,7 +8,7 @@ their pins on metal3 tracks in a channel below.
 """
 
 from . import latch as lat
-from .inverter import (GRID, L_MAX, L_MIN_N, L_MIN_P, W_MAX, W_MIN, _Drawing, _nm, _tcl_word, check_cell_name,
+from .inverter import (GRID, _Drawing, _tcl_word, check_cell_name,
                        header_lines, open_cell_lines, save_lines)
 from .latch import (ACT_ENC, CONT, CONT_GATE, CONT_POLY_ACT, GAP, LABEL, M1_END, M1_SPACE, M2_PITCH, M2_SPACE, PAD,
                     PIN, POLY_ENC, POLY_SPACE, RAIL, TAP, TAP_GATE, VIA_PAD, WELL, WIRE)
@@ -38,23 +38,8 @@ def _floor(value):
 
 def _pair_nm(pair, where):
     """(n, p) of a pair of devices, each (w, l) in nm, checked against the model's range; ValueError, one line."""
-    if not isinstance(pair, dict):
-        raise ValueError(f"encoder sizes: {where} is missing")
-    out = []
-    for kind, l_min in (("n", L_MIN_N), ("p", L_MIN_P)):
-        dev = pair.get(kind)
-        if not isinstance(dev, dict) or "w_um" not in dev or "l_um" not in dev:
-            raise ValueError(f"encoder sizes: {where}.{kind} needs w_um and l_um")
-        w = _nm(dev["w_um"], f"{where}.{kind}.w_um")
-        length = _nm(dev["l_um"], f"{where}.{kind}.l_um")
-        if not W_MIN <= w <= W_MAX:
-            raise ValueError(f"encoder sizes: {where}.{kind}.w_um {dev['w_um']} um is outside "
-                             f"{W_MIN / 1000:.2f} to {W_MAX / 1000:.0f} um")
-        if not l_min <= length <= L_MAX:
-            raise ValueError(f"encoder sizes: {where}.{kind}.l_um {dev['l_um']} um is outside "
-                             f"{l_min / 1000:.2f} to {L_MAX / 1000:.0f} um")
-        out.append((w, length))
-    return tuple(out)
+    sizes = lat.pair_nm(pair, where, "encoder")
+    return sizes["n"], sizes["p"]
 
 
 def _rows(wp, wn):

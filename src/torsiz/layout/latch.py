@@ -43,30 +43,32 @@ def _floor(value):
     return value // GRID * GRID
 
 
+def pair_nm(pair, where, owner):
+    """{"n": (w, l), "p": (w, l)} in nm of a device pair, checked against the model's range; ValueError, one line."""
+    if not isinstance(pair, dict):
+        raise ValueError(f"{owner} sizes: {where} is missing")
+    out = {}
+    for kind, l_min in (("n", L_MIN_N), ("p", L_MIN_P)):
+        dev = pair.get(kind)
+        if not isinstance(dev, dict) or "w_um" not in dev or "l_um" not in dev:
+            raise ValueError(f"{owner} sizes: {where}.{kind} needs w_um and l_um")
+        w = _nm(dev["w_um"], f"{where}.{kind}.w_um")
+        length = _nm(dev["l_um"], f"{where}.{kind}.l_um")
+        if not W_MIN <= w <= W_MAX:
+            raise ValueError(f"{owner} sizes: {where}.{kind}.w_um {dev['w_um']} um is outside "
+                             f"{W_MIN / 1000:.2f} to {W_MAX / 1000:.0f} um")
+        if not l_min <= length <= L_MAX:
+            raise ValueError(f"{owner} sizes: {where}.{kind}.l_um {dev['l_um']} um is outside "
+                             f"{l_min / 1000:.2f} to {L_MAX / 1000:.0f} um")
+        out[kind] = (w, length)
+    return out
+
+
 def sizes_nm(latch):
     """{part: {"n": (w, l), "p": (w, l)}} in nm, checked against the model's range; ValueError, one line."""
     if not isinstance(latch, dict):
         raise ValueError(f"latch sizes: not a mapping of parts ({', '.join(PARTS)})")
-    out = {}
-    for part in PARTS:
-        pair = latch.get(part)
-        if not isinstance(pair, dict):
-            raise ValueError(f"latch sizes: {part} is missing")
-        out[part] = {}
-        for kind, l_min in (("n", L_MIN_N), ("p", L_MIN_P)):
-            dev = pair.get(kind)
-            if not isinstance(dev, dict) or "w_um" not in dev or "l_um" not in dev:
-                raise ValueError(f"latch sizes: {part}.{kind} needs w_um and l_um")
-            w = _nm(dev["w_um"], f"{part}.{kind}.w_um")
-            length = _nm(dev["l_um"], f"{part}.{kind}.l_um")
-            if not W_MIN <= w <= W_MAX:
-                raise ValueError(f"latch sizes: {part}.{kind}.w_um {dev['w_um']} um is outside "
-                                 f"{W_MIN / 1000:.2f} to {W_MAX / 1000:.0f} um")
-            if not l_min <= length <= L_MAX:
-                raise ValueError(f"latch sizes: {part}.{kind}.l_um {dev['l_um']} um is outside "
-                                 f"{l_min / 1000:.2f} to {L_MAX / 1000:.0f} um")
-            out[part][kind] = (w, length)
-    return out
+    return {part: pair_nm(latch.get(part), part, "latch") for part in PARTS}
 
 
 def _row(d, fet, diff, contact, columns, gates, widths, edge, up):

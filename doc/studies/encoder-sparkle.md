@@ -44,6 +44,6 @@ no code error):
 | 14 | 0 | 2 |
 | 15 | 2 | 1 |
 
-One word by hand: 111000000001000 (3 ones and a 1 at T12). G3 = T8 = 0, G2 = T4 ^ T12 = 1,
+A hand calculation of one word: 111000000001000 (3 ones and a 1 at T12). G3 = T8 = 0, G2 = T4 ^ T12 = 1,
 G1 = T2 ^ T6 ^ T10 ^ T14 = 1, G0 = T1 ^ T3 ^ ... ^ T15 = 0, so G = 0110 and b = 0100 = 4; the nearest valid word is
 3, so the Gray error is 1 LSB. The transistors gave 4 and 4 (tt, 3.3 V, 27 C, ss, 3.0 V, 85 C); the direct path gives 12, an error of 9 LSB.
