@@ -51,3 +51,19 @@ cells:
 ```
 
 The latch sizes above show the form only; the values are the ones `torsiz flash` writes.
+
+## The encoder's cells (`torsiz flash`)
+
+`flash` also writes the sizes of the encoder's own cells under `encoder`. The inverter makes the
+register's CK-bar, xor2 has its input inverters, the transmission-gate mux and the output inverter,
+and the register is two slice latches and the inverter, so it needs the `latch` mapping above. The
+names inverter, xor2, register and encoder are taken.
+
+```yaml
+encoder:
+  inverter: {n: {w_um: 0.3, l_um: 0.45}, p: {w_um: 0.3, l_um: 0.4}}
+  xor2:
+    input: {n: {w_um: 0.3, l_um: 0.45}, p: {w_um: 0.3, l_um: 0.4}}    # A -> AB, B -> BB
+    mux: {n: {w_um: 0.3, l_um: 0.45}, p: {w_um: 0.3, l_um: 0.4}}      # A or AB -> N by B
+    output: {n: {w_um: 0.3, l_um: 0.45}, p: {w_um: 0.3, l_um: 0.4}}   # N -> Y
+```
