@@ -7,18 +7,17 @@ widths the three cells share height, rails and well, so the register abuts them 
 their pins on metal3 tracks in a channel below.
 """
 
+from .. import sizes as sz
 from . import latch as lat
-from .inverter import (GRID, _Drawing, _tcl_word, check_cell_name,
-                       header_lines, open_cell_lines, save_lines)
-from .latch import (ACT_ENC, CONT, CONT_GATE, CONT_POLY_ACT, GAP, LABEL, M1_END, M1_SPACE, M2_PITCH, M2_SPACE, PAD,
-                    PIN, POLY_ENC, POLY_SPACE, RAIL, TAP, TAP_GATE, VIA_PAD, WELL, WIRE)
+from .inverter import _Drawing, _tcl_word, check_cell_name, header_lines, open_cell_lines, save_lines
+from .latch import (ACT_ENC, CONT, LABEL, M1_END, M1_SPACE, M2_PITCH, M2_SPACE, PAD, PIN, POLY_ENC, POLY_SPACE,
+                    VIA_PAD, WELL, WIRE)
 from .slice import _CHECK, _place
 
 GENERATOR = "torsiz.layout.encoder"
 INVERTER_PORTS = ("A", "Y", "VDD", "VSS")
 XOR_PORTS = ("A", "B", "Y", "VDD", "VSS")
 REGISTER_PORTS = ("D", "CK", "Q", "VDD", "VSS")
-XOR_PARTS = ("input", "mux", "output")
 
 # In nm
 ACT_SPACE = 300       # between the xor2's two diffusions in a row (Act.b 210)
@@ -28,48 +27,10 @@ TRACK_PITCH = 600     # Mn.b 210
 LOCAL_TRACK = 1000    # least length of a track (M3.d 0.144 um2)
 
 
-def _ceil(value):
-    return -(-value // GRID) * GRID
-
-
-def _floor(value):
-    return value // GRID * GRID
-
-
 def _pair_nm(pair, where):
     """(n, p) of a pair of devices, each (w, l) in nm, checked against the model's range; ValueError, one line."""
     sizes = lat.pair_nm(pair, where, "encoder")
     return sizes["n"], sizes["p"]
-
-
-def _rows(wp, wn):
-    """The latch's y plan for rows of widths WP (p) and WN (n), in nm."""
-    ntap = (WELL, WELL + TAP)
-    pt = ntap[1] + TAP_GATE + wp
-    nb = pt + GAP
-    nt = nb + wn
-    ptap = (nt + TAP_GATE, nt + TAP_GATE + TAP)
-    height = ptap[1] + (RAIL - TAP) // 2
-    y_a = pt + CONT_POLY_ACT + CONT // 2
-    lat_bar = (y_a + CONT // 2 + POLY_ENC + POLY_SPACE, y_a + CONT // 2 + POLY_ENC + POLY_SPACE + 200)
-    y_c = nb - CONT_POLY_ACT - CONT // 2
-    return {"ntap": ntap, "pt": pt, "nb": nb, "nt": nt, "ptap": ptap, "height": height, "well_top": pt + WELL,
-            "vdd_rail": (ntap[0] - (RAIL - TAP) // 2, ntap[1] + (RAIL - TAP) // 2),
-            "vss_rail": (ptap[0] - (RAIL - TAP) // 2, height),
-            "y_a": y_a, "lat_bar": lat_bar, "y_c": y_c, "y_x": y_c + WIRE + M2_SPACE}
-
-
-def _columns(start, gates):
-    """Contact columns and gate centres of one row of diffusion from x = START.
-
-    GATES is [(length, need)]: a gate's centre keeps NEED from the centres of the columns beside it."""
-    columns, centres = [start], []
-    for length, need in gates:
-        gap = max(CONT_GATE, _ceil(need - CONT // 2 - _floor(length // 2)))
-        left = columns[-1] + CONT + gap
-        centres.append(left + _floor(length // 2))
-        columns.append(left + length + gap)
-    return columns, centres
 
 
 def _frame(d, y, width, row_right):
@@ -137,11 +98,11 @@ def _rail_boxes(y):
 def inverter_geometry(inv):
     """Draw the static inverter; return (drawing, facts) with facts in nm: width, height, rails, pin x centres."""
     n, p = _pair_nm(inv, "inverter")
-    y = _rows(p[0], n[0])
-    columns, (g,) = _columns(WELL + ACT_ENC, [(max(n[1], p[1]), M2_PITCH)])
+    y = lat.row_plan(p[0], n[0])
+    columns, (g,) = lat.column_plan(WELL + ACT_ENC, [(max(n[1], p[1]), M2_PITCH)])
     cc = [x + CONT // 2 for x in columns]
     row_right = columns[-1] + CONT + ACT_ENC
-    width = _ceil(row_right + WELL)
+    width = lat._ceil(row_right + WELL)
 
     d = _Drawing()
     _frame(d, y, width, row_right)
@@ -175,27 +136,27 @@ def xor2_geometry(xor2):
     supply -[B]- BB. A reaches its inverter's gate, and B and BB their second diffusion, on metal3 lanes.
     """
     if not isinstance(xor2, dict):
-        raise ValueError(f"encoder sizes: xor2 is not a mapping of parts ({', '.join(XOR_PARTS)})")
-    s = {part: _pair_nm(xor2.get(part), f"xor2.{part}") for part in XOR_PARTS}
+        raise ValueError(f"encoder sizes: xor2 is not a mapping of parts ({', '.join(sz.XOR_PARTS)})")
+    s = {part: _pair_nm(xor2.get(part), f"xor2.{part}") for part in sz.XOR_PARTS}
     mux, first, out = s["mux"], s["input"], s["output"]
     devices = [mux, mux, first, out]
     widths_p = [p[0] for _, p in (*devices, first)]
     widths_n = [n[0] for n, _ in (*devices, first)]
-    y = _rows(max(widths_p), max(widths_n))
+    y = lat.row_plan(max(widths_p), max(widths_n))
     y_a, y_c, y_x = y["y_a"], y["y_c"], y["y_x"]
     lane_a = y_a + M2_PITCH
 
     def length(pair):
         return max(pair[0][1], pair[1][1])
 
-    columns, (g0, g1, g2, g3) = _columns(WELL + ACT_ENC, [(length(mux), M2_PITCH), (length(mux), M2_PITCH),
+    columns, (g0, g1, g2, g3) = lat.column_plan(WELL + ACT_ENC, [(length(mux), M2_PITCH), (length(mux), M2_PITCH),
                                                           (length(first), GATE_PAD), (length(out), GATE_PAD)])
     right = columns[-1] + CONT + ACT_ENC
-    second, (g4,) = _columns(right + ACT_SPACE + ACT_ENC, [(length(first), M2_PITCH)])
+    second, (g4,) = lat.column_plan(right + ACT_SPACE + ACT_ENC, [(length(first), M2_PITCH)])
     row_right = second[-1] + CONT + ACT_ENC
     cc = [x + CONT // 2 for x in columns]
     cd = [x + CONT // 2 for x in second]
-    width = _ceil(row_right + WELL)
+    width = lat._ceil(row_right + WELL)
 
     d = _Drawing()
     _frame(d, y, width, row_right)
@@ -298,7 +259,7 @@ def xor2_tcl(cell: str, xor2: dict, magdir: str = "build/mag", gdsdir: str = "bu
     drawing, facts = xor2_geometry(xor2)
     s = facts["sizes"]
     parts = ", ".join(f"{part} n {s[part][0][0] / 1000:g}/{s[part][0][1] / 1000:g} "
-                      f"p {s[part][1][0] / 1000:g}/{s[part][1][1] / 1000:g}" for part in XOR_PARTS)
+                      f"p {s[part][1][0] / 1000:g}/{s[part][1][1] / 1000:g}" for part in sz.XOR_PARTS)
     what = f"exclusive OR, w/l in um: {parts}; {facts['width'] / 1000:.3f} x {facts['height'] / 1000:.3f} um"
     lines = header_lines(GENERATOR, cell, what) + open_cell_lines(cell) + drawing.lines + save_lines(cell, magdir, gdsdir)
     return "\n".join(lines) + "\n"

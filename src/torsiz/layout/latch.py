@@ -64,6 +64,36 @@ def pair_nm(pair, where, owner):
     return out
 
 
+def row_plan(wp, wn):
+    """The y plan in nm, bottom up: n-tap, p row of width WP, gap, n row of width WN, p-tap."""
+    ntap = (WELL, WELL + TAP)
+    pt = ntap[1] + TAP_GATE + wp
+    nb = pt + GAP
+    nt = nb + wn
+    ptap = (nt + TAP_GATE, nt + TAP_GATE + TAP)
+    height = ptap[1] + (RAIL - TAP) // 2
+    y_a = pt + CONT_POLY_ACT + CONT // 2
+    lat_bar = (y_a + CONT // 2 + POLY_ENC + POLY_SPACE, y_a + CONT // 2 + POLY_ENC + POLY_SPACE + 200)
+    y_c = nb - CONT_POLY_ACT - CONT // 2
+    return {"ntap": ntap, "pt": pt, "nb": nb, "nt": nt, "ptap": ptap, "height": height, "well_top": pt + WELL,
+            "vdd_rail": (ntap[0] - (RAIL - TAP) // 2, ntap[1] + (RAIL - TAP) // 2),
+            "vss_rail": (ptap[0] - (RAIL - TAP) // 2, height),
+            "y_a": y_a, "lat_bar": lat_bar, "y_c": y_c, "y_x": y_c + WIRE + M2_SPACE}
+
+
+def column_plan(start, gates):
+    """Contact columns and gate centres of one row of diffusion from x = START.
+
+    GATES is [(length, need)]: a gate's centre keeps NEED from the centres of the columns beside it."""
+    columns, centres = [start], []
+    for length, need in gates:
+        gap = max(CONT_GATE, _ceil(need - CONT // 2 - _floor(length // 2)))
+        left = columns[-1] + CONT + gap
+        centres.append(left + _floor(length // 2))
+        columns.append(left + length + gap)
+    return columns, centres
+
+
 def sizes_nm(latch):
     """{part: {"n": (w, l), "p": (w, l)}} in nm, checked against the model's range; ValueError, one line."""
     if not isinstance(latch, dict):
@@ -138,13 +168,8 @@ def geometry(latch):
     # contact pad beside a via pad.
     need = {"input": M2_PITCH, "feedback": M2_PITCH, "second": (PAD + VIA_PAD) // 2 + M1_SPACE,
             "first": (PAD + VIA_PAD) // 2 + M1_SPACE}
-    columns = [WELL + ACT_ENC]
-    centre = {}
-    for part in ORDER:
-        gap = max(CONT_GATE, _ceil(need[part] - CONT // 2 - _floor(lc[part] // 2)))
-        left = columns[-1] + CONT + gap
-        centre[part] = left + _floor(lc[part] // 2)
-        columns.append(left + lc[part] + gap)
+    columns, centres = column_plan(WELL + ACT_ENC, [(lc[part], need[part]) for part in ORDER])
+    centre = dict(zip(ORDER, centres))
     cc = [x + CONT // 2 for x in columns]
     row_right = columns[-1] + CONT + ACT_ENC
     # The VSS line runs down the right edge, clear of the X jumper on the X gate.
@@ -157,22 +182,11 @@ def geometry(latch):
     # The rows are aligned on the sides that face the gap.
     wp = [s[part]["p"][0] for part in ORDER]
     wn = [s[part]["n"][0] for part in ORDER]
-    ntap = (WELL, WELL + TAP)
-    pt = ntap[1] + TAP_GATE + max(wp)
-    nb = pt + GAP
+    y = row_plan(max(wp), max(wn))
+    ntap, pt, nb, ptap, height, well_top = (y[k] for k in ("ntap", "pt", "nb", "ptap", "height", "well_top"))
     assert nb >= pt + 2 * WELL
-    nt = nb + max(wn)
-    ptap = (nt + TAP_GATE, nt + TAP_GATE + TAP)
-    height = ptap[1] + (RAIL - TAP) // 2
-    well_top = pt + WELL
-
-    # gap levels: p-side pads, the LAT poly bar, n-side pads (Cnt.e from the rows), and the X
-    # jumper over the n row, M2_SPACE above the LATB jumper at the n-side pads
-    y_a = pt + CONT_POLY_ACT + CONT // 2
-    lat_bar = (y_a + CONT // 2 + POLY_ENC + POLY_SPACE, y_a + CONT // 2 + POLY_ENC + POLY_SPACE + 200)
-    y_c = nb - CONT_POLY_ACT - CONT // 2
+    y_a, lat_bar, y_c, y_x = y["y_a"], y["lat_bar"], y["y_c"], y["y_x"]
     assert y_c - CONT // 2 - POLY_ENC - POLY_SPACE >= lat_bar[1]
-    y_x = y_c + WIRE + M2_SPACE
 
     d = _Drawing()
 
