@@ -63,13 +63,21 @@ $(Q4)/slices.toml: $(Q4_SIZES) signoff/slices.py | $(VENV_READY)
 
 # Magic runs the inverters and the latch first, then the slices that read their .mag, then the pair,
 # then the array; then the encoder's inverter and xor2, then the register that reads the inverter and the latch.
+# Every script of q4 is named here, so that one torsiz layout failed to write stops the build. Only the
+# sharpeners are taken as found, because a slice has one only when its sizes give it its own.
+Q4_SLICES := $(addprefix slice,01 02 03 04 05 06 07 08 09 10 11 12 13 14 15)
+GDS_BEFORE_SHARPENERS := $(addsuffix _inv,$(Q4_SLICES))
+GDS_AFTER_SHARPENERS := latch $(Q4_SLICES) slice_pair array15 inverter xor2 register
 $(Q4)/gds.done: $(Q4)/layout.done $(Q4)/render.done
 	mkdir -p build/mag build/gds build/logs
-	for tcl in $(Q4)/layout/*_inv.tcl $$(ls $(Q4)/layout/*_shp.tcl 2>/dev/null) $(Q4)/layout/latch.tcl $(Q4)/layout/slice[0-9][0-9].tcl $(Q4)/layout/slice_pair.tcl \
-	    $$(ls $(Q4)/layout/array[0-9]*.tcl 2>/dev/null) \
-	    $$(ls $(Q4)/layout/inverter.tcl $(Q4)/layout/xor2.tcl $(Q4)/layout/register.tcl 2>/dev/null); do \
-	  cell=$$(basename $$tcl .tcl); rm -f build/gds/$$cell.gds; \
-	  $(MAGIC) $$tcl > build/logs/magic_$$cell.log 2>&1 < /dev/null; \
+	shopt -s nullglob; sharpeners=($(Q4)/layout/*_shp.tcl); sharpeners=("$${sharpeners[@]##*/}"); \
+	cells=($(GDS_BEFORE_SHARPENERS) "$${sharpeners[@]%.tcl}" $(GDS_AFTER_SHARPENERS)); \
+	for cell in "$${cells[@]}"; do \
+	  test -f $(Q4)/layout/$$cell.tcl || { echo "make: torsiz layout wrote no $(Q4)/layout/$$cell.tcl"; exit 1; }; \
+	done; \
+	for cell in "$${cells[@]}"; do \
+	  rm -f build/gds/$$cell.gds; \
+	  $(MAGIC) $(Q4)/layout/$$cell.tcl > build/logs/magic_$$cell.log 2>&1 < /dev/null; \
 	  test -s build/gds/$$cell.gds || { echo "make: Magic wrote no build/gds/$$cell.gds (build/logs/magic_$$cell.log)"; exit 1; }; \
 	done
 	touch $@

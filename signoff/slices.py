@@ -3,6 +3,7 @@
     build/venv/bin/python signoff/slices.py designs/q4/sizes.yaml > signoff/slices.toml
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -112,7 +113,7 @@ corners = ["tt"]
 reason = "the tap is set at the typical process, 3.3 V, 27 C"
 unit = "LSB"
 cell = "{name}"
-about = "|VIN where Q crosses VIN - tap {k} ({tap_v:.4f} V)|, LSB {lsb_mv:g} mV"
+about = "|VIN where Q crosses VIN - tap {k}| in LSB, with tap {k} at {low:g} V + {k} LSB = {tap_v:.4f} V and LSB = ({high:g} V - {low:g} V) / 2^{bits} = {lsb_mv:g} mV"
 at = {{vdd = 3.3, temp = 27}}
 
 [[spec]]
@@ -223,33 +224,66 @@ built = "build/q4/slices.toml"
 '''
 
 
+def fail(message):
+    print(f"signoff/slices.py: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def full_scale(path, flash):
+    """(low, high, bits, LSB) of the flash block."""
+    bits, ends = flash["bits"], flash["fs_v"]
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        fail(f"{path}: flash.bits is {bits!r}, not a whole number of bits")
+    numbers = isinstance(ends, list) and len(ends) == 2 and all(
+        isinstance(end, (int, float)) and not isinstance(end, bool) and math.isfinite(end) for end in ends)
+    if not numbers or not ends[0] < ends[1]:
+        fail(f"{path}: flash.fs_v is {ends!r}, not two rising voltages [low, high]")
+    low, high = float(ends[0]), float(ends[1])
+    return low, high, bits, (high - low) / 2 ** bits
+
+
 def main():
     if len(sys.argv) != 2:
-        sys.exit("usage: signoff/slices.py SIZES")
+        fail("usage: signoff/slices.py SIZES")
     path = Path(sys.argv[1])
     try:
         sizes = yaml.safe_load(path.read_text())
         flash = sizes["flash"]
         slices = [(name, cell) for name, cell in sizes["cells"].items() if cell["kind"] == "slice"]
+        low, high, bits, lsb = full_scale(path, flash)
+        ids_ua = float(flash["ids_ua"])
+        taps = sorted(int(cell["tap"]) for _, cell in slices)
     except OSError as error:
-        sys.exit(f"signoff/slices.py: {path}: {error.strerror}")
+        fail(f"{path}: {error.strerror}")
     except yaml.YAMLError:
-        sys.exit(f"signoff/slices.py: {path}: not valid YAML")
+        fail(f"{path}: not valid YAML")
     except (KeyError, TypeError, AttributeError) as error:
-        sys.exit(f"signoff/slices.py: {path}: not a flash sizes file (no {error})")
+        fail(f"{path}: not a flash sizes file (no {error})")
+    except ValueError as error:
+        fail(f"{path}: not a flash sizes file ({error})")
     if not slices:
-        sys.exit(f"signoff/slices.py: {path}: holds no slice")
-    ids_ua = float(flash["ids_ua"])
+        fail(f"{path}: holds no slice")
+
+    # Each tap's voltage comes from its number, so a file cut short or with a stray tap must not pass.
+    top = 2 ** bits - 1
+    stray = [k for k in taps if not 1 <= k <= top]
+    twice = [k for k, after in zip(taps, taps[1:]) if k == after]
+    present = set(taps)
+    missing = next((k for k in range(1, top + 1) if k not in present), None)
+    if stray or twice or missing is not None:
+        what = (f"tap {stray[0]} lies outside them" if stray else f"tap {twice[0]} has two slices" if twice
+                else f"tap {missing} has none")
+        fail(f"{path}: flash.bits {bits} needs one slice at each tap 1 to {top}, and {what}")
+
     out = [HEAD]
     for name, cell in slices:
         k = int(cell["tap"])
-        out.append(SLICE.format(k=k, kk=f"{k:02d}", name=name, tap_v=float(cell["target"]["vm_v"]),
-                                lsb_mv=round(float(flash["lsb_v"]) * 1e3, 6), post=POST, sizes=SIZES, points=POINTS,
+        out.append(SLICE.format(k=k, kk=f"{k:02d}", name=name, tap_v=low + k * lsb, low=low, high=high, bits=bits,
+                                lsb_mv=round(lsb * 1e3, 6), post=POST, sizes=SIZES, points=POINTS,
                                 ids_ua=ids_ua, i_min=round(ids_ua * 0.8, 6), i_max=round(ids_ua * 1.2, 6)))
     if "encoder" in sizes:
         out.append(ENCODER)
     middle = slices[len(slices) // 2][1]["tap"]
-    taps = sorted(int(cell["tap"]) for _, cell in slices)
     ports = ["VIN", "EVAL", "EVALB", "LAT", "LATB", *(f"Q{k}" for k in taps), *(f"T{k}" for k in taps), "VDD", "VSS"]
     out.append(TAIL.format(fault_kk=f"{int(middle):02d}", array=f"array{len(slices)}", array_ports=" ".join(ports)))
     sys.stdout.write("".join(out))

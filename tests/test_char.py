@@ -3,7 +3,7 @@
 import pytest
 
 from torsiz import char, kit as kits, ngspice, tables
-from torsiz.errors import NgspiceError
+from torsiz.errors import InputError, NgspiceError
 from conftest import ROOT
 
 
@@ -94,3 +94,31 @@ def test_second_simulation_off_grid(tt27, tmp_path, kind, l, w, vgs, vds, vsb):
     assert got["id"] == pytest.approx(direct["id"], rel=0.02)
     assert got["gm"] == pytest.approx(direct["gm"], rel=0.05)
     assert got["gds"] == pytest.approx(direct["gds"], rel=0.05)
+
+
+@pytest.mark.parametrize("step, points", [(0.05, 73), (3.6, 2), (1.8, 3), (0.01, 361)])
+def test_steps_that_fit_the_sweep(step, points):
+    sweep = char.sweep_v(step)
+    assert len(sweep) == points and sweep[0] == 0 and sweep[-1] == 3.6
+
+
+@pytest.mark.parametrize("step, says", [
+    (0.0, "--step 0: outside 0.01 to 3.6 V"),
+    (-0.05, "--step -0.05: outside 0.01 to 3.6 V"),
+    (float("nan"), "--step nan: outside"),
+    (float("inf"), "--step inf: outside"),
+    (3.6001, "--step 3.6001: outside"),
+    (1e7, "--step 1e+07: outside"),
+    (0.0099, "--step 0.0099: outside"),
+    (0.07, "--step 0.07: not a step that divides 0 to 3.6 V"),
+])
+def test_steps_that_do_not_fit_the_sweep(step, says):
+    with pytest.raises(InputError) as error:
+        char.sweep_v(step)
+    assert str(error.value).startswith(says)
+
+
+def test_part_of_a_degree_is_refused_before_any_run(tmp_path):
+    with pytest.raises(InputError, match=r"--temps 27.4 C: tables are made at whole degrees only"):
+        char.characterise("ihp-sg13g2", ["tt"], [-40, 27.4], [], tmp_path / "tables")
+    assert not (tmp_path / "tables").exists()

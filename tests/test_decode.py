@@ -77,7 +77,9 @@ def test_bubble_words_by_hand(text, gray, code, direct, nearest, gray_error, dir
     ("110100000000000", 4), ("110010000000000", 5), ("110001000000000", 6), ("110000100000000", 7),
 ])
 def test_direct_path_reads_the_thesis_sparkle_figure(text, direct):
-    # "Comparison of Gray and Direct Binary Encoding at Various Sparkles" (thesis, section 4.3)
+    # The figure "Comparison of Gray and Direct Binary Encoding at Various Sparkles" of the thesis
+    # "High-Speed Low-Voltage CMOS Flash Analog-to-Digital Converter for Wideband Communication
+    # System-on-a-Chip", section 4.3
     assert decode.direct(bits(text)) == direct
 
 

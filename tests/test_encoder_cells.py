@@ -204,11 +204,20 @@ def test_bad_layout_sizes_fail_with_one_line():
 # Sign-off rows
 
 def test_signoff_rows_of_the_encoder(tmp_path):
+    # The sign-off rows need a whole flash design, which slices.yaml is not.
+    data = yaml.safe_load((CASES / "flash2.yaml").read_text())
+    data["encoder"] = copy.deepcopy(flash.ENCODER)
     path = tmp_path / "sizes.yaml"
-    path.write_text(yaml.safe_dump(raw()))
+    path.write_text(yaml.safe_dump(data))
     done = subprocess.run([sys.executable, str(ROOT / "signoff" / "slices.py"), str(path)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     cells = {cell["name"]: cell for cell in tomllib.loads(done.stdout)["cell"]}
     for name, ports in (("inverter", "A Y VDD VSS"), ("xor2", "A B Y VDD VSS"), ("register", "D CK Q VDD VSS")):
         assert cells[name] == {"name": name, "layout": f"build/gds/{name}.gds",
                                "schematic": f"build/q4/spice/{name}.spice", "ports": ports}
+
+    del data["encoder"]
+    path.write_text(yaml.safe_dump(data))
+    done = subprocess.run([sys.executable, str(ROOT / "signoff" / "slices.py"), str(path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert not {"inverter", "xor2", "register"} & {cell["name"] for cell in tomllib.loads(done.stdout)["cell"]}

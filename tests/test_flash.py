@@ -94,7 +94,9 @@ def test_bad_fs(fs, says, tmp_path):
 
 
 @pytest.mark.parametrize("args, says", [
-    (["--ids", "0"], "--ids 0 A: the current must be above 0"),
+    (["--ids", "0"], "--ids 0: the current must be above 0"),
+    (["--ids", "-2u"], "--ids -2u: the current must be above 0"),
+    (["--ids", "inf"], "--ids 'inf': not a current such as 2u"),
     (["--ids", "2x"], "--ids '2x': not a current"),
     (["--ids", "2u", "--l", "1u,2u"], "--l '1u,2u': one unit length"),
     (["--ids", "2u", "--kit", "nokit"], "kit 'nokit': no such kit"),
@@ -198,3 +200,90 @@ def test_a_mapping_that_fails_validation_is_not_written(written, tmp_path):
     with pytest.raises(InputError, match=r"latch.first.n: width 0.25 um is outside"):
         flash.write(out, data, "torsiz flash")
     assert not out.exists() and not list(tmp_path.iterdir())
+
+
+# Solved trips against their taps
+
+def solved(*errors_lsb, lsb=LSB, step=1.0):
+    """A flash mapping whose tap k (from 1) lies at 1.1 V + k * step LSB and trips errors_lsb[k - 1] LSB from it."""
+    cells = {}
+    for k, error in enumerate(errors_lsb, start=1):
+        tap = 1.1 + k * step * lsb
+        cells[flash.cell_name(k)] = {"tap": k, "target": {"vm_v": tap, "vdd_v": 3.3, "temp_c": 27.0},
+                                     "solved": {"vm_v": tap + error * lsb}}
+    return {"flash": {"lsb_v": lsb}, "cells": cells}
+
+
+@pytest.mark.parametrize("errors", [(0.0, 0.0999, 0.0), (0.0, -0.0999, 0.0), (0.0999,) * 15, (0.05, -0.0999)])
+def test_taps_just_inside_the_limit(errors):
+    assert flash.missed_tap(solved(*errors)) is None
+
+
+@pytest.mark.parametrize("errors, tap, lsb", [
+    ((0.0, 0.1001, 0.0), 2, "0.1 LSB"),
+    ((0.0, -0.1001, 0.0), 2, "0.1 LSB"),
+    ((0.1001,), 1, "0.1 LSB"),
+    ((0.3, 0.2), 1, "0.3 LSB"),
+    ((0.2, 0.3), 2, "0.3 LSB"),
+    ((0.2, -0.3, 0.25), 2, "0.3 LSB"),
+    ((0.25, 0.0, -0.3), 3, "0.3 LSB"),
+])
+def test_taps_past_the_limit_name_the_worst(errors, tap, lsb):
+    line = flash.missed_tap(solved(*errors))
+    assert line.startswith(f"tap {tap} at {1.1 + tap * LSB:.4f} V: the solved trip at tt 3.3 V 27 C is ")
+    assert line.endswith(f", {lsb} from the tap (limit 0.1 LSB)")
+
+
+def test_trips_that_do_not_rise():
+    line = flash.missed_tap(solved(0.0, -1.0, -1.5))
+    assert line == ("tap 3 at 1.2875 V: the solved trip at tt 3.3 V 27 C is 1.1938 V, 1.5 LSB from the tap (limit 0.1 LSB), "
+                    "and the trip of tap 2 does not rise above that of tap 1")
+    # Taps 0.1 LSB apart: every trip within 0.1 LSB of its tap, and tap 2's below tap 1's.
+    line = flash.missed_tap(solved(0.06, -0.06, lsb=LSB, step=0.1))
+    assert line == "tap 2 at 1.1125 V: the solved trip 1.1088 V does not rise above that of tap 1 (1.1100 V)"
+    assert flash.missed_tap(solved(-0.06, 0.06, lsb=LSB, step=0.1)) is None
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda data: data["cells"]["slice02"].pop("solved"), "tap 2 at 1.2250 V: no solved trip"),
+    (lambda data: data["cells"]["slice02"]["solved"].update(vm_v=math.nan), "tap 2 at 1.2250 V: no solved trip"),
+    (lambda data: data["cells"]["slice03"]["solved"].update(vm_v=None), "tap 3 at 1.2875 V: no solved trip"),
+    (lambda data: data["flash"].update(lsb_v=0), "flash.lsb_v 0: no LSB"),
+    (lambda data: data["flash"].pop("lsb_v"), "flash.lsb_v None: no LSB"),
+    (lambda data: data["cells"].clear(), "no slices"),
+])
+def test_garbled_result_is_a_miss(change, says):
+    data = solved(0.0, 0.0, 0.0)
+    change(data)
+    assert flash.missed_tap(data).startswith(says)
+
+
+def test_q4_is_within_the_limit(written):
+    data = sz.load(written[0])
+    assert flash.missed_tap(data) is None
+    errors = {cell["tap"]: abs(cell["solved"]["vm_v"] - cell["target"]["vm_v"]) / LSB for cell in data["cells"].values()}
+    assert max(errors, key=errors.get) == 3 and 0.04 < errors[3] < 0.06
+
+
+def missed(done, out):
+    """The one line of a run that exits 1 and leaves no sizes file."""
+    assert done.returncode == 1, done.stdout + done.stderr
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1, done.stderr
+    assert not out.exists() and not list(out.parent.iterdir())
+    return lines[0]
+
+
+@pytest.mark.parametrize("bits, fs, says", [
+    ("4", "1.6:1.601", "torsiz flash: tap 1 at 1.6001 V: the solved trip at tt 3.3 V 27 C is 1.6012 V, 18.6 LSB from the "
+                       "tap (limit 0.1 LSB), and the trip of tap 2 does not rise above that of tap 1, so "),
+    ("6", "1.5:1.52", "torsiz flash: tap 26 at 1.5081 V: the solved trip at tt 3.3 V 27 C is 1.5113 V, 10.1 LSB from the "
+                      "tap (limit 0.1 LSB), and the trip of tap 7 does not rise above that of tap 6, so "),
+])
+def test_missed_taps_exit_1_and_write_nothing(tabs, tmp_path, bits, fs, says):
+    out = tmp_path / "out" / "s.yaml"
+    out.parent.mkdir()
+    done = torsiz("flash", "--bits", bits, "--fs", fs, "--ids", "2u", "--tables", str(TABLES), "-o", str(out))
+    line = missed(done, out)
+    assert line == f"{says}{out} is not written"
+    assert len(done.stdout.strip().splitlines()) == 2 + 2 ** int(bits) - 1

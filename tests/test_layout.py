@@ -1,7 +1,10 @@
 """The Magic Tcl writers (torsiz.layout): text only, no Magic run."""
 
 import copy
+import errno
+import os
 import re
+import stat
 
 import pytest
 
@@ -12,6 +15,7 @@ from torsiz.layout import array as arr
 from torsiz.layout import inverter as inv
 from torsiz.layout import latch as lat
 from torsiz.layout import slice as sl
+from conftest import ROOT
 
 REAL = {"l_um": 1.0, "n": {"w_um": 0.30, "stack": 9}, "p": {"w_um": 0.30, "stack": 3},
         "footer": {"w_um": 0.30, "l_um": 0.45}, "header": {"w_um": 0.30, "l_um": 0.40}}
@@ -583,3 +587,63 @@ def test_array_refuses_a_shared_tap_a_tap_under_1_and_its_own_name():
     data["cells"] |= {name: cell for name, cell in slice_sizes([1, 8])["cells"].items()}
     with pytest.raises(InputError, match="'array2' belongs to the array"):
         from_sizes.files(sz.validate(data, "test"))
+
+
+# Writing whole or not at all
+
+Q4_SIZES = ROOT / "designs" / "q4" / "sizes.yaml"
+
+
+def tree_of(folder):
+    return {path.relative_to(folder).as_posix(): path.read_text() if path.is_file() else None
+            for path in sorted(folder.rglob("*"))}
+
+
+@pytest.fixture
+def old_q4(tmp_path):
+    out = tmp_path / "q4"
+    for rel, text in {"sizes.yaml": Q4_SIZES.read_text(), "layout/old.tcl": "# old\n",
+                      "spice/keep.spice": "* keep\n"}.items():
+        (out / rel).parent.mkdir(parents=True, exist_ok=True)
+        (out / rel).write_text(text)
+    return out
+
+
+def test_layout_replaces_its_folder_whole(old_q4):
+    from_sizes.write(Q4_SIZES, old_q4)
+    texts = from_sizes.files(sz.load(Q4_SIZES))
+    assert tree_of(old_q4) == {"layout": None, **texts, "sizes.yaml": Q4_SIZES.read_text(), "spice": None,
+                               "spice/keep.spice": "* keep\n"}
+
+
+@pytest.mark.parametrize("count", [1, 16, "last"])
+def test_full_disk_leaves_the_old_layout(old_q4, monkeypatch, capsys, count):
+    from torsiz import cli
+    count = len(from_sizes.files(sz.load(Q4_SIZES))) if count == "last" else count
+    before = tree_of(old_q4)
+    written = []
+    real = sz.write_new
+
+    def write_new(path, text):
+        written.append(path)
+        if len(written) == count:
+            path.write_text(text[:100])
+            raise OSError(errno.ENOSPC, "No space left on device")
+        real(path, text)
+
+    monkeypatch.setattr(sz, "write_new", write_new)
+    assert cli.main(["layout", str(Q4_SIZES), "-o", str(old_q4)]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"torsiz layout: cannot write {old_q4 / 'layout' / written[-1].name}: the disk is full"]
+    assert tree_of(old_q4) == before
+
+
+def test_layout_follows_the_umask(tmp_path):
+    old = os.umask(0o027)
+    try:
+        from_sizes.write(Q4_SIZES, tmp_path / "q4")
+    finally:
+        os.umask(old)
+    modes = {stat.S_IMODE(path.stat().st_mode) for path in (tmp_path / "q4" / "layout").iterdir()}
+    assert modes == {0o640}
+    assert stat.S_IMODE((tmp_path / "q4" / "layout").stat().st_mode) == 0o750

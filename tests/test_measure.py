@@ -1,13 +1,22 @@
 """The bench post scripts: crossings, the worst off current, and inputs that must fail."""
 
+import os
 import re
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
+import yaml
 
 from torsiz import measure
 from torsiz.errors import MeasureError
-from conftest import CASES
+from conftest import ROOT
+
+Q4 = ROOT / "designs" / "q4" / "sizes.yaml"
+TABLES = ROOT / "build" / "tables"
+FAULTS = ROOT / "tests" / "faults"
 
 HEADER = " v-sweep v(vin) v(q) v(out) v(vdd) i(vdd)\n"
 
@@ -130,49 +139,61 @@ def test_usage_and_no_folder_exit_2(monkeypatch):
     assert measure.main([]) == 2 and measure.main(["nope"]) == 2 and measure.main(["trip"]) == 2
 
 
-def sizes_with_predictions(tmp_path, cmp_sizes_text, points):
-    lines = ["    predictions:"] + [f"    - {{vdd_v: {v}, temp_c: {t}, vm_v: {vm}, trip_v: {vm}}}" for v, t, vm in points]
+def q4_with_prediction(tmp_path, predicted_v):
+    """A copy of q4's sizes file whose slice08 predicts predicted_v at tt, 3.3 V, 27 C."""
+    data = yaml.safe_load(Q4.read_text())
+    for item in data["cells"]["slice08"]["predictions"]:
+        if (item["vdd_v"], item["temp_c"]) == (3.3, 27):
+            item["vm_v"] = item["trip_v"] = predicted_v
     path = tmp_path / "sizes.yaml"
-    path.write_text(cmp_sizes_text + "\n".join(lines) + "\n")
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
     return path
 
 
 @pytest.mark.parametrize("predicted_v, error_lsb", [(1.6 + 0.0625 * 0.25, 0.25), (1.6 - 0.0625 * 0.3, 0.3)])
-def test_predicted_error_in_lsb_both_senses(tmp_path, cmp_sizes_text, predicted_v, error_lsb):
+def test_predicted_error_in_lsb_both_senses(tmp_path, predicted_v, error_lsb):
     vin = np.linspace(0, 3.3, 3301)
     data = trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
-    sizes = sizes_with_predictions(tmp_path, cmp_sizes_text, [(3.3, 27, predicted_v), (3.0, 27, 1.0)])
-    figures = measure.predicted(data, sizes, "cmp_tap08", "tt", 3.3, 27.0)
+    sizes = q4_with_prediction(tmp_path, predicted_v)
+    figures = measure.predicted(data, sizes, "slice08", "tt", 3.3, 27.0)
     assert figures["trip_error_lsb"] == pytest.approx(error_lsb, rel=1e-4)
     assert figures["predicted_v"] == pytest.approx(predicted_v)
 
 
 @pytest.mark.parametrize("process, vdd, temp, says", [
-    ("tt", 3.6, 27.0, "no prediction for tt, 3.6 V, 27 C"),
+    ("tt", 3.45, 27.0, "no prediction for tt, 3.45 V, 27 C"),
     ("ss", 3.3, 27.0, "no prediction for ss, 3.3 V, 27 C"),
 ])
-def test_predicted_missing_point_fails(tmp_path, cmp_sizes_text, process, vdd, temp, says):
+def test_predicted_missing_point_fails(tmp_path, process, vdd, temp, says):
     vin = np.linspace(0, 3.3, 3301)
     data = trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
-    sizes = sizes_with_predictions(tmp_path, cmp_sizes_text, [(3.3, 27, 1.6)])
     with pytest.raises(MeasureError, match=says):
-        measure.predicted(data, sizes, "cmp_tap08", process, vdd, temp)
+        measure.predicted(data, Q4, "slice08", process, vdd, temp)
 
 
-def test_predicted_post_exits_1_without_the_point(tmp_path, cmp_sizes_text, monkeypatch, capsys):
+def test_predicted_post_exits_1_without_the_point(tmp_path, monkeypatch, capsys):
     vin = np.linspace(0, 3.3, 3301)
     trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
-    sizes = sizes_with_predictions(tmp_path, cmp_sizes_text, [(3.3, 27, 1.6)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.45")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 1
-    assert "no prediction for tt, 3 V, 27 C" in capsys.readouterr().err
+    assert measure.main(["predicted", str(Q4), "slice08"]) == 1
+    assert "no prediction for tt, 3.45 V, 27 C" in capsys.readouterr().err
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 0
+    assert measure.main(["predicted", str(Q4), "slice08"]) == 0
     monkeypatch.delenv("SIGNOFF_TEMP")
-    assert measure.main(["predicted", str(sizes), "cmp_tap08"]) == 1
+    assert measure.main(["predicted", str(Q4), "slice08"]) == 1
+
+
+def test_predicted_on_a_comparator_without_flash_fails(tmp_path, cmp_sizes_text):
+    """cmp_tap08's sizes file names no full scale, so its LSB is unknown."""
+    vin = np.linspace(0, 3.3, 3301)
+    data = trip_file(tmp_path, vin, ideal(vin, 1.6), ideal(ideal(vin, 1.6), 1.6))
+    sizes = tmp_path / "cmp_tap08.yaml"
+    sizes.write_text(cmp_sizes_text + "    predictions:\n    - {vdd_v: 3.3, temp_c: 27, vm_v: 1.6, trip_v: 1.6}\n")
+    with pytest.raises(MeasureError, match="no flash block"):
+        measure.predicted(data, sizes, "cmp_tap08", "tt", 3.3, 27.0)
 
 
 # Slices
@@ -195,9 +216,9 @@ def latch_of(vin, trip, vdd=3.3):
 
 @pytest.fixture
 def slices_yaml(tmp_path):
-    """tests/cases/slices.yaml; slice08's tap is 1.6 V."""
+    """A copy of q4's sizes file; slice08's tap is 1.6 V."""
     path = tmp_path / "slices.yaml"
-    path.write_text((CASES / "slices.yaml").read_text())
+    path.write_text(Q4.read_text())
     return path
 
 
@@ -230,16 +251,18 @@ def test_slice_gap_both_orders(tmp_path, slices_yaml, t_trip, gap_mv):
 
 
 def test_slice_lsb_comes_from_the_sizes_file(tmp_path, slices_yaml):
-    slices_yaml.write_text(slices_yaml.read_text().replace("lsb_v: 0.0625", "lsb_v: 0.125"))
+    """A full scale of 0.6 V to 2.6 V: the LSB is 125 mV, and tap 8 is still at 1.6 V."""
+    text = slices_yaml.read_text().replace("fs_v: [1.1, 2.1]", "fs_v: [0.6, 2.6]")
+    slices_yaml.write_text(text.replace("lsb_v: 0.0625", "lsb_v: 0.125"))
     vin = np.linspace(0, 3.3, 6601)
     data = slice_file(tmp_path, vin, ideal(vin, 1.625), latch_of(vin, 1.625))
     assert measure.slice_trip(data, slices_yaml, "slice08")["tap_error_lsb"] == pytest.approx(0.2, rel=1e-3)
 
 
 @pytest.mark.parametrize("edit, says", [
-    (lambda text: text.replace("  lsb_v: 0.0625\n", ""), "no flash.lsb_v"),
-    (lambda text: text.replace("lsb_v: 0.0625", "lsb_v: 0"), "no flash.lsb_v"),
-    (lambda text: text.replace("lsb_v: 0.0625", "lsb_v: wide"), "no flash.lsb_v"),
+    (lambda text: text.replace("lsb_v: 0.0625", "lsb_v: 0"), "lsb_v"),
+    (lambda text: text.replace("lsb_v: 0.0625", "lsb_v: wide"), "lsb_v"),
+    (lambda text: text.replace("bits: 4", "bits: 3"), "flash"),
     (lambda text: text.replace("kind: slice", "kind: buffer"), "is not a cell kind"),
 ])
 def test_slice_bad_sizes_fail(tmp_path, slices_yaml, edit, says):
@@ -250,19 +273,16 @@ def test_slice_bad_sizes_fail(tmp_path, slices_yaml, edit, says):
         measure.slice_trip(data, slices_yaml, "slice08")
 
 
-def test_slice_without_flash_fails(tmp_path, slices_yaml):
-    text = slices_yaml.read_text()
-    start, end = text.index("flash:"), text.index("latch:")
-    slices_yaml.write_text(text[:start] + text[end:])
+def test_slice_without_flash_fails(tmp_path):
     vin = np.linspace(0, 3.3, 331)
-    with pytest.raises(MeasureError, match="no flash.lsb_v"):
-        measure.slice_trip(slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6)), slices_yaml, "slice08")
+    with pytest.raises(MeasureError, match="no flash block"):
+        measure.slice_trip(slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6)), without_flash(tmp_path), "slice08")
 
 
 def test_slice_unknown_cell_fails(tmp_path, slices_yaml):
     vin = np.linspace(0, 3.3, 331)
-    with pytest.raises(MeasureError, match="no cell slice09"):
-        measure.slice_trip(slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6)), slices_yaml, "slice09")
+    with pytest.raises(MeasureError, match="no cell slice16"):
+        measure.slice_trip(slice_file(tmp_path, vin, ideal(vin, 1.6), latch_of(vin, 1.6)), slices_yaml, "slice16")
 
 
 @pytest.mark.parametrize("q, t, says", [
@@ -403,13 +423,18 @@ def output_of(vin, trip, vdd=3.3, gain=200.0):
     return np.clip(vdd / 2 + gain * (vin - trip), 0, vdd)
 
 
-def transfer_file(tmp_path, trips, vin=RAMP, vdd=3.3, outputs=None):
+def transfer_file(tmp_path, trips, vin=RAMP, vdd=3.3, outputs=None, time=None):
     outputs = outputs or [output_of(vin, trip, vdd) for trip in trips]
-    header = "time v(vin) " + " ".join(f"v(t{k})" for k in range(1, 16)) + " v(vdd)"
-    rows = [" ".join(f"{x:.9e}" for x in (1e-6 * i, v, *(t[i] for t in outputs), vdd)) for i, v in enumerate(vin)]
+    time = 1e-6 * np.arange(len(vin)) if time is None else time
+    header = "time v(vin) " + " ".join(f"v(t{k})" for k in range(1, len(outputs) + 1)) + " v(vdd)"
+    rows = [" ".join(f"{x:.9e}" for x in (time[i], v, *(t[i] for t in outputs), vdd)) for i, v in enumerate(vin)]
     path = tmp_path / "transfer.dat"
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
     return path
+
+
+def transfer_q4(path):
+    return measure.transfer(path, Q4)
 
 
 def moved(shifts):
@@ -418,7 +443,7 @@ def moved(shifts):
 
 
 def test_transfer_of_ideal_trips(tmp_path):
-    figures = measure.transfer(transfer_file(tmp_path, IDEAL))
+    figures = transfer_q4(transfer_file(tmp_path, IDEAL))
     assert figures["missing_codes"] == 0 and figures["reversals"] == 0 and figures["code_ok"] == 1
     for name in ("dnl_peak_lsb", "offset_lsb", "gain_error_lsb"):
         assert figures[name] == pytest.approx(0, abs=1e-6), name
@@ -429,14 +454,14 @@ def test_two_trips_in_the_wrong_order(tmp_path):
     """T5 trips a step before T4: the word T1..T3, T5 decodes to 2, so the codes run 3, 2, 5. Code 4 is missing and
     the step from 3 to 2 is a reversal. T4 - T3 = 2 LSB and T5 - T4 = -1 LSB, so DNL[3] = 1, DNL[4] = -2, DNL[5] = 1."""
     trips = moved({4: 1, 5: -1})
-    figures = measure.transfer(transfer_file(tmp_path, trips))
+    figures = transfer_q4(transfer_file(tmp_path, trips))
     assert figures["missing_codes"] == 1 and figures["reversals"] == 1 and figures["code_ok"] == 0
     assert figures["dnl_peak_lsb"] == pytest.approx(2, abs=1e-5)
     assert figures["t4_v"] == pytest.approx(trips[3], abs=1e-7) and figures["t5_v"] == pytest.approx(trips[4], abs=1e-7)
 
 
 def test_every_figure_printed_when_trips_cross(tmp_path, capsys):
-    assert measure.main(["transfer", str(transfer_file(tmp_path, moved({8: 1.2, 9: -0.2})))]) == 0
+    assert measure.main(["transfer", str(Q4), str(transfer_file(tmp_path, moved({8: 1.2, 9: -0.2})))]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["missing_codes", "reversals", "dnl_peak_lsb", "offset_lsb", "gain_error_lsb", "code_ok",
                      *(f"t{k}_v" for k in range(1, 16))]
@@ -450,7 +475,7 @@ def test_every_figure_printed_when_trips_cross(tmp_path, capsys):
     ([0, 2, 1, 3, 4, 6, 5, 7, 8, 9, 10, 11, 12, 13, 14, 15], 0, 2),
 ])
 def test_missing_codes_and_reversals_counted(codes, missing, reversals):
-    figures = measure.transfer_figures(IDEAL, codes)
+    figures = measure.transfer_figures(IDEAL, codes, 1.1, LSB)
     assert figures["missing_codes"] == missing and figures["reversals"] == reversals
     assert figures["code_ok"] == (1 if missing == 0 and reversals == 0 else 0)
 
@@ -460,7 +485,7 @@ def test_a_comparator_that_falls_back_gives_a_reversal(tmp_path):
     trips = list(IDEAL)
     outputs = [output_of(RAMP, trip) for trip in trips]
     outputs[2] = np.where((RAMP > trips[2] + 0.010) & (RAMP < trips[2] + 0.030), 0.0, outputs[2])
-    figures = measure.transfer(transfer_file(tmp_path, trips, outputs=outputs))
+    figures = transfer_q4(transfer_file(tmp_path, trips, outputs=outputs))
     assert figures["reversals"] == 1 and figures["missing_codes"] == 0 and figures["code_ok"] == 0
     assert figures["t3_v"] == pytest.approx(trips[2], abs=1e-7)
 
@@ -468,19 +493,19 @@ def test_a_comparator_that_falls_back_gives_a_reversal(tmp_path):
 @pytest.mark.parametrize("shift, peak", [(0.51, 0.51), (0.49, 0.49), (-0.51, 0.51), (-0.49, 0.49)])
 def test_dnl_about_half_an_lsb(tmp_path, shift, peak):
     """T8 moved by shift LSB, T1 and T15 kept: LSBavg stays 62.5 mV, DNL[7] = shift and DNL[8] = -shift."""
-    dnl = measure.transfer(transfer_file(tmp_path, moved({8: shift})))["dnl_peak_lsb"]
+    dnl = transfer_q4(transfer_file(tmp_path, moved({8: shift})))["dnl_peak_lsb"]
     assert dnl == pytest.approx(peak, abs=1e-5)
     assert (dnl > 0.5) is (peak > 0.5)
 
 
 @pytest.mark.parametrize("shifts", [{3: 0.3, 12: -0.45}, {3: -0.45, 12: 0.3}])
 def test_dnl_peak_whichever_step_comes_first(tmp_path, shifts):
-    assert measure.transfer(transfer_file(tmp_path, moved(shifts)))["dnl_peak_lsb"] == pytest.approx(0.45, abs=1e-5)
+    assert transfer_q4(transfer_file(tmp_path, moved(shifts)))["dnl_peak_lsb"] == pytest.approx(0.45, abs=1e-5)
 
 
 def test_offset_and_gain_error(tmp_path):
     """T1 a quarter LSB high and T15 three quarters high: offset 0.25 LSB, T15 - T1 = 14.5 LSB, gain error 0.5 LSB."""
-    figures = measure.transfer(transfer_file(tmp_path, moved({1: 0.25, 15: 0.75})))
+    figures = transfer_q4(transfer_file(tmp_path, moved({1: 0.25, 15: 0.75})))
     assert figures["offset_lsb"] == pytest.approx(0.25, abs=1e-5)
     assert figures["gain_error_lsb"] == pytest.approx(0.5, abs=1e-5)
 
@@ -493,7 +518,7 @@ def test_dnl_by_hand_from_printed_trips():
     (1.163837 - 1.1625) / 0.0625 = 0.02139 LSB; gain error = (0.874023 - 0.875) / 0.0625 = -0.01563 LSB."""
     printed = [1.163837, 1.226226, 1.284124, 1.350038, 1.416784, 1.474333, 1.538775, 1.602602, 1.662606,
                1.726149, 1.790494, 1.853800, 1.914555, 1.975811, 2.037860]
-    figures = measure.transfer_figures(printed, list(range(16)))
+    figures = measure.transfer_figures(printed, list(range(16)), 1.1, LSB)
     assert figures["dnl_peak_lsb"] == pytest.approx(0.07819, abs=1e-5)
     assert figures["offset_lsb"] == pytest.approx(0.02139, abs=1e-5)
     assert figures["gain_error_lsb"] == pytest.approx(-0.01563, abs=1e-5)
@@ -501,21 +526,21 @@ def test_dnl_by_hand_from_printed_trips():
 
 def test_no_average_step_fails():
     with pytest.raises(MeasureError, match="T15 equals T1"):
-        measure.transfer_figures([1.5] * 15, list(range(16)))
+        measure.transfer_figures([1.5] * 15, list(range(16)), 1.1, LSB)
 
 
 def test_a_comparator_that_never_crosses_fails(tmp_path):
     outputs = [output_of(RAMP, trip) for trip in IDEAL]
     outputs[6] = np.full(len(RAMP), 1.6)
     with pytest.raises(MeasureError, match=r"T7 never rises through VDD/2 \(1.65 V\)"):
-        measure.transfer(transfer_file(tmp_path, IDEAL, outputs=outputs))
+        transfer_q4(transfer_file(tmp_path, IDEAL, outputs=outputs))
 
 
 def test_a_comparator_high_from_the_start_fails(tmp_path):
     outputs = [output_of(RAMP, trip) for trip in IDEAL]
     outputs[0] = np.full(len(RAMP), 3.3)
     with pytest.raises(MeasureError, match="T1 never rises"):
-        measure.transfer(transfer_file(tmp_path, IDEAL, outputs=outputs))
+        transfer_q4(transfer_file(tmp_path, IDEAL, outputs=outputs))
 
 
 @pytest.mark.parametrize("vin, says", [
@@ -525,7 +550,7 @@ def test_a_comparator_high_from_the_start_fails(tmp_path):
 ])
 def test_a_ramp_not_from_0_to_vdd_fails(tmp_path, vin, says):
     with pytest.raises(MeasureError, match=re.escape(says)):
-        measure.transfer(transfer_file(tmp_path, IDEAL, vin=vin))
+        transfer_q4(transfer_file(tmp_path, IDEAL, vin=vin))
 
 
 def test_a_file_cut_after_the_last_trip_fails(tmp_path):
@@ -534,7 +559,7 @@ def test_a_file_cut_after_the_last_trip_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:4400]) + "\n")
     with pytest.raises(MeasureError, match="never reaches VDD"):
-        measure.transfer(path)
+        transfer_q4(path)
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -549,46 +574,49 @@ def test_garbled_transfer_file_fails(tmp_path, edit, says):
     path = transfer_file(tmp_path, IDEAL)
     path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
     with pytest.raises(MeasureError, match=re.escape(says)):
-        measure.transfer(path)
+        transfer_q4(path)
 
 
 def test_transfer_post_exit_codes(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["transfer"]) == 2
+    assert measure.main(["transfer", str(Q4)]) == 2
     capsys.readouterr()
-    assert measure.main(["transfer", str(tmp_path / "absent.dat")]) == 1
+    assert measure.main(["transfer", str(Q4), str(tmp_path / "absent.dat")]) == 1
     err = capsys.readouterr().err
     assert "no such file" in err and len(err.strip().splitlines()) == 1
     transfer_file(tmp_path, IDEAL)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["transfer"]) == 0
+    assert measure.main(["transfer", str(Q4)]) == 0
     assert "code_ok = 1.000000e+00" in capsys.readouterr().out
+    assert measure.main(["transfer", str(tmp_path / "absent.yaml")]) == 1
+    assert "absent.yaml: no such file" in capsys.readouterr().err
 
 
 # Trips of the array
 
 @pytest.fixture
 def array_yaml(tmp_path):
-    """Fifteen slices slice01..slice15, each slice08 of tests/cases/slices.yaml with tap k and predictions of
-    IDEAL[k - 1] + 1 mV at 3.3 V 27 C and IDEAL[k - 1] - 40 mV at 3.0 V -40 C."""
-    import yaml
-    data = yaml.safe_load((CASES / "slices.yaml").read_text())
-    template = data["cells"]["slice08"]
-    data["cells"] = {}
-    for k, tap_v in enumerate(IDEAL, start=1):
-        cell = dict(template, tap=k)
-        cell["predictions"] = [{"vdd_v": 3.3, "temp_c": 27, "vm_v": tap_v + 0.001, "trip_v": tap_v + 0.001},
-                               {"vdd_v": 3.0, "temp_c": -40, "vm_v": tap_v - 0.04, "trip_v": tap_v - 0.04}]
-        data["cells"][f"slice{k:02d}"] = cell
+    """q4's fifteen slices slice01..slice15, slice k predicting IDEAL[k - 1] + 1 mV at 3.3 V 27 C and
+    IDEAL[k - 1] - 40 mV at 3.0 V -40 C."""
+    data = yaml.safe_load(Q4.read_text())
+    for cell in data["cells"].values():
+        tap_v = IDEAL[cell["tap"] - 1]
+        for item in cell["predictions"]:
+            if (item["vdd_v"], item["temp_c"]) == (3.3, 27):
+                item["vm_v"] = item["trip_v"] = tap_v + 0.001
+            if (item["vdd_v"], item["temp_c"]) == (3.0, -40):
+                item["vm_v"] = item["trip_v"] = tap_v - 0.04
     path = tmp_path / "array.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     return path
 
 
-def trips_file(tmp_path, trips, vin=RAMP, vdd=3.3, outputs=None):
+def trips_file(tmp_path, trips, vin=RAMP, vdd=3.3, outputs=None, time=None):
     outputs = outputs or [ideal(vin, trip, vdd, gain=100.0) for trip in trips]
-    header = "time v(vin) " + " ".join(f"v(q{k})" for k in range(1, 16))
-    rows = [" ".join(f"{x:.9e}" for x in (1e-6 * i, v, *(q[i] for q in outputs))) for i, v in enumerate(vin)]
+    time = 1e-6 * np.arange(len(vin)) if time is None else time
+    header = "time v(vin) " + " ".join(f"v(q{k})" for k in range(1, len(outputs) + 1))
+    rows = [" ".join(f"{x:.9e}" for x in (time[i], v, *(q[i] for q in outputs))) for i, v in enumerate(vin)]
     path = tmp_path / "trips.dat"
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
     return path
@@ -627,7 +655,7 @@ def test_trips_take_the_prediction_of_the_point(tmp_path, array_yaml):
 
 
 @pytest.mark.parametrize("process, vdd, temp, says", [
-    ("tt", 3.6, 27.0, "slice01 has no prediction for tt, 3.6 V, 27 C"),
+    ("tt", 3.45, 27.0, "slice01 has no prediction for tt, 3.45 V, 27 C"),
     ("ss", 3.3, 27.0, "slice01 has no prediction for ss, 3.3 V, 27 C"),
 ])
 def test_trips_without_the_prediction_fail(tmp_path, array_yaml, process, vdd, temp, says):
@@ -636,15 +664,23 @@ def test_trips_without_the_prediction_fail(tmp_path, array_yaml, process, vdd, t
         measure.trips(data, array_yaml, process, vdd, temp)
 
 
-@pytest.mark.parametrize("tap, says", [(16, "0 slices of tap 7"), (6, "2 slices of tap 6")])
-def test_trips_need_one_slice_a_tap(tmp_path, array_yaml, tap, says):
-    import yaml
+@pytest.mark.parametrize("tap", [16, 6])
+def test_trips_need_one_slice_a_tap(tmp_path, array_yaml, tap):
     data = yaml.safe_load(array_yaml.read_text())
     data["cells"]["slice07"]["tap"] = tap
     array_yaml.write_text(yaml.safe_dump(data, sort_keys=False))
     data = trips_file(tmp_path, [predicted_at_tt(k) for k in range(1, 16)])
-    with pytest.raises(MeasureError, match=says):
+    with pytest.raises(MeasureError, match="tap"):
         measure.trips(data, array_yaml, "tt", 3.3, 27.0)
+
+
+@pytest.mark.parametrize("tap, says", [(16, "0 slices of tap 7"), (6, "2 slices of tap 6")])
+def test_array_needs_one_slice_a_tap(array_yaml, tap, says):
+    """The loader refuses these files first; the post holds the mapping to one slice a tap on its own as well."""
+    data = yaml.safe_load(array_yaml.read_text())
+    data["cells"]["slice07"]["tap"] = tap
+    with pytest.raises(MeasureError, match=f"a.yaml: {says}; the array needs exactly one"):
+        measure._array_slices(data, "a.yaml", 15)
 
 
 def test_trips_q_never_falling_fails(tmp_path, array_yaml):
@@ -677,9 +713,407 @@ def test_trips_post_exit_codes(tmp_path, array_yaml, monkeypatch, capsys):
     assert measure.main(["trips", str(array_yaml)]) == 0
     out = capsys.readouterr().out
     assert [line.split(" = ")[0] for line in out.splitlines()] == ["trip_error_peak_lsb", *(f"q{k}_v" for k in range(1, 16))]
-    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.45")
     assert measure.main(["trips", str(array_yaml)]) == 1
-    assert "no prediction for tt, 3.6 V, 27 C" in capsys.readouterr().err
+    assert "no prediction for tt, 3.45 V, 27 C" in capsys.readouterr().err
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert measure.main(["trips", str(array_yaml)]) == 1
     assert measure.main(["trips"]) == 2
+
+
+# Crossings on the slow part of the ramp
+
+SLOW = 20.0           # V/s, 0.02 mV/us
+FAST = 5e4            # V/s, the lead and the tail
+
+
+def ramp(segments, step=0.0005):
+    """(time, VIN) from 0 V through segments [(end in V, rate in V/s)], a row every step."""
+    time, vin = [0.0], [0.0]
+    for end, rate in segments:
+        points = np.linspace(vin[-1], end, round((end - vin[-1]) / step) + 1)[1:]
+        time.extend(time[-1] + (points - vin[-1]) / rate)
+        vin.extend(points)
+    return np.array(time), np.array(vin)
+
+
+BENCH_RAMP = ramp([(1.0, FAST), (2.2, SLOW), (3.3, FAST)])
+
+
+def ramp_file(tmp_path, post, trips, time_vin=BENCH_RAMP):
+    """The post's data file on the ramp, with T or Q of comparator k crossing at trips[k - 1]."""
+    time, vin = time_vin
+    if post == "transfer":
+        return transfer_file(tmp_path, trips, vin=vin, time=time)
+    return trips_file(tmp_path, trips, vin=vin, time=time)
+
+
+def run_post(post, sizes, data, capsys):
+    """(exit code, stderr) of the post through main, at tt 3.3 V 27 C."""
+    capsys.readouterr()
+    code = measure.main([post, str(sizes), str(data)])
+    return code, capsys.readouterr().err
+
+
+@pytest.fixture
+def at_tt(monkeypatch):
+    for name, value in (("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+
+
+def test_trips_on_the_slow_part_read_as_on_a_steady_ramp(tmp_path, array_yaml):
+    trips = [predicted_at_tt(k) for k in range(1, 16)]
+    steady = measure.transfer(transfer_file(tmp_path, IDEAL), Q4)
+    assert measure.transfer(ramp_file(tmp_path, "transfer", IDEAL), Q4) == pytest.approx(steady, abs=1e-7)
+    figures = measure.trips(ramp_file(tmp_path, "trips", trips), array_yaml, "tt", 3.3, 27.0)
+    assert [figures[f"q{k}_v"] for k in range(1, 16)] == pytest.approx(trips, abs=1e-7)
+
+
+@pytest.mark.parametrize("post, name", [("transfer", "T"), ("trips", "Q")])
+@pytest.mark.parametrize("k, trip_v", [(1, 0.9), (15, 2.25)])
+def test_a_trip_on_a_fast_part_fails(tmp_path, at_tt, capsys, post, name, k, trip_v):
+    """Comparator k trips on the lead (0.9 V) or on the tail (2.25 V), where VIN rises 2500 times faster."""
+    trips = list(IDEAL)
+    trips[k - 1] = trip_v
+    code, err = run_post(post, Q4, ramp_file(tmp_path, post, trips), capsys)
+    assert code == 1 and len(err.strip().splitlines()) == 1
+    assert f"{name}{k} crosses at VIN = {trip_v:.4f} V, where VIN rises at 50 mV/us, more than 1.5 times the " \
+           "ramp's least rate (0.02 mV/us)" in err
+
+
+@pytest.mark.parametrize("post, name", [("transfer", "T"), ("trips", "Q")])
+@pytest.mark.parametrize("ratio, fails", [(1.45, False), (1.55, True)])
+@pytest.mark.parametrize("faster_first", [False, True])
+def test_rate_limit_in_both_orders(tmp_path, at_tt, capsys, post, name, ratio, fails, faster_first):
+    """The part of 1.0 V to 2.2 V below or above 1.5 V rises ratio times faster than the other. The least rate is
+    found in either order, and the comparator named is the first whose trip lies on the faster part (T1 at 1.1625 V
+    or T7 at 1.5375 V)."""
+    rates = (SLOW * ratio, SLOW) if faster_first else (SLOW, SLOW * ratio)
+    time_vin = ramp([(1.0, FAST), (1.5, rates[0]), (2.2, rates[1]), (3.3, FAST)])
+    code, err = run_post(post, Q4, ramp_file(tmp_path, post, IDEAL, time_vin), capsys)
+    if not fails:
+        assert code == 0, err
+        return
+    k = 1 if faster_first else 7
+    assert code == 1 and len(err.strip().splitlines()) == 1
+    assert f"{name}{k} crosses at VIN = {IDEAL[k - 1]:.4f} V, where VIN rises at 0.031 mV/us" in err
+
+
+@pytest.mark.parametrize("post", ["transfer", "trips"])
+def test_a_file_without_time_fails(tmp_path, at_tt, capsys, post):
+    data = ramp_file(tmp_path, post, IDEAL)
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join([lines[0].replace("time ", "", 1)] + [line.split(" ", 1)[1] for line in lines[1:]]) + "\n")
+    code, err = run_post(post, Q4, data, capsys)
+    assert code == 1 and len(err.strip().splitlines()) == 1 and "no column time" in err
+
+
+@pytest.mark.parametrize("post", ["transfer", "trips"])
+@pytest.mark.parametrize("row", [1, 3000])
+def test_time_standing_still_fails(tmp_path, at_tt, capsys, post, row):
+    time, vin = BENCH_RAMP
+    time = time.copy()
+    time[row] = time[row - 1]
+    code, err = run_post(post, Q4, ramp_file(tmp_path, post, IDEAL, (time, vin)), capsys)
+    assert code == 1 and len(err.strip().splitlines()) == 1 and f"time does not rise after {time[row]:.9g} s" in err
+
+
+# Full scale from the sizes file
+
+def flash_sizes(tmp_path, bits=4, low=1.1, high=2.1, retarget=True, name="flash.yaml"):
+    """A copy of q4's sizes file turned into a flash of bits over low to high: slices 1 to 2^bits - 1, each with its
+    target at its tap (q4's targets kept when retarget is False) and its prediction at 3.3 V 27 C 1 mV above it."""
+    data = yaml.safe_load(Q4.read_text())
+    lsb = (high - low) / 2 ** bits
+    data["flash"].update(bits=bits, fs_v=[low, high], lsb_v=lsb)
+    cells = {}
+    for cell_name, cell in data["cells"].items():
+        k = cell["tap"]
+        if k >= 2 ** bits:
+            continue
+        if retarget:
+            cell["target"]["vm_v"] = low + k * lsb
+        for item in cell["predictions"]:
+            if (item["vdd_v"], item["temp_c"]) == (3.3, 27):
+                item["vm_v"] = item["trip_v"] = low + k * lsb + 0.001
+        cells[cell_name] = cell
+    data["cells"] = cells
+    path = tmp_path / name
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def without_flash(tmp_path):
+    data = yaml.safe_load(Q4.read_text())
+    del data["flash"]
+    path = tmp_path / "noflash.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def printed(capsys):
+    """{name: value} of the lines a post printed."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def scale_of(**flash):
+    return measure.full_scale({"flash": flash}, "s.yaml")
+
+
+WIDE_LSB = 0.075
+WIDE = [1.0 + k * WIDE_LSB for k in range(1, 16)]
+
+
+def test_full_scale_of_q4_and_of_other_requests(tmp_path):
+    assert measure.read_full_scale(Q4) == (1.1, 2.1, 4, 0.0625, 15)
+    wide = measure.read_full_scale(flash_sizes(tmp_path, low=1.0, high=2.2))
+    assert wide.lsb_v == pytest.approx(WIDE_LSB, abs=1e-12) and (wide.low_v, wide.comparators) == (1.0, 15)
+    three = measure.read_full_scale(flash_sizes(tmp_path, bits=3, name="three.yaml"))
+    assert three.lsb_v == pytest.approx(0.125, abs=1e-12) and three.comparators == 7
+
+
+@pytest.mark.parametrize("flash, says", [
+    ({"fs_v": [1.1, 2.1]}, "the flash block has no bits"),
+    ({"bits": 4}, "the flash block has no fs_v"),
+    ({"bits": "four", "fs_v": [1.1, 2.1]}, "flash.bits is 'four', not a whole number from 2 to 6"),
+    ({"bits": 4.0, "fs_v": [1.1, 2.1]}, "flash.bits is 4.0"),
+    ({"bits": True, "fs_v": [1.1, 2.1]}, "flash.bits is True"),
+    ({"bits": 1, "fs_v": [1.1, 2.1]}, "flash.bits is 1"),
+    ({"bits": 7, "fs_v": [1.1, 2.1]}, "flash.bits is 7"),
+    ({"bits": 4, "fs_v": [2.1, 1.1]}, "flash.fs_v is [2.1, 1.1], not two rising voltages"),
+    ({"bits": 4, "fs_v": [1.1, 1.1]}, "flash.fs_v is [1.1, 1.1]"),
+    ({"bits": 4, "fs_v": [1.1, 1.0999]}, "flash.fs_v is [1.1, 1.0999]"),
+    ({"bits": 4, "fs_v": [1.1]}, "flash.fs_v is [1.1]"),
+    ({"bits": 4, "fs_v": [1.1, 2.1, 3.1]}, "flash.fs_v is [1.1, 2.1, 3.1]"),
+    ({"bits": 4, "fs_v": "1.1:2.1"}, "flash.fs_v is '1.1:2.1'"),
+    ({"bits": 4, "fs_v": [1.1, "high"]}, "flash.fs_v is [1.1, 'high']"),
+    ({"bits": 4, "fs_v": [1.1, float("nan")]}, "flash.fs_v is [1.1, nan]"),
+    ({"bits": 4, "fs_v": [False, 2.1]}, "flash.fs_v is [False, 2.1]"),
+    ({"bits": 4, "fs_v": [1.1, 2.1], "lsb_v": "wide"}, "flash.lsb_v is 'wide'"),
+    ({"bits": 4, "fs_v": [1.1, 2.1], "lsb_v": 0.1 / 1.5}, "flash.lsb_v is 0.06666666666666667, but fs_v and bits give 0.0625 V"),
+])
+def test_garbled_flash_block_fails(flash, says):
+    with pytest.raises(MeasureError, match=re.escape(f"s.yaml: {says}")):
+        scale_of(**flash)
+
+
+@pytest.mark.parametrize("sizes", [{}, {"flash": None}, {"flash": [4, 1.1, 2.1]}])
+def test_no_flash_block_fails(sizes):
+    with pytest.raises(MeasureError, match=re.escape("s.yaml: no flash block")):
+        measure.full_scale(sizes, "s.yaml")
+
+
+@pytest.mark.parametrize("bits", [2, 6])
+def test_bits_at_the_ends_of_the_range(bits):
+    scale = scale_of(bits=bits, fs_v=[1.0, 2.0])
+    assert scale.comparators == 2 ** bits - 1 and scale.lsb_v == pytest.approx(2.0 ** -bits)
+
+
+def test_full_scale_just_wide_enough():
+    scale = scale_of(bits=4, fs_v=[1.1, 1.1016])
+    assert scale.lsb_v == pytest.approx(0.0001, rel=1e-9) and scale.comparators == 15
+
+
+@pytest.mark.parametrize("difference, passes", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_written_lsb_within_the_rounding_of_the_file(difference, passes):
+    """lsb_v is only checked, never used: where it passes, the LSB is still that of fs_v."""
+    if passes:
+        assert scale_of(bits=4, fs_v=[1.1, 2.1], lsb_v=0.0625 + difference).lsb_v == pytest.approx(0.0625, abs=1e-15)
+    else:
+        with pytest.raises(MeasureError, match="but fs_v and bits give 0.0625 V"):
+            scale_of(bits=4, fs_v=[1.1, 2.1], lsb_v=0.0625 + difference)
+
+
+@pytest.mark.parametrize("tap, says", [(1, None), (15, None), (0, "tap 0, outside 1 to 15"), (16, "tap 16, outside 1 to 15")])
+def test_tap_within_the_comparators(tap, says):
+    scale = scale_of(bits=4, fs_v=[1.0, 2.2])
+    if says is None:
+        assert measure.tap_v(scale, {"tap": tap}, "slice", "s.yaml") == pytest.approx(1.0 + tap * WIDE_LSB)
+    else:
+        with pytest.raises(MeasureError, match=re.escape(f"s.yaml: slice has {says} of a 4-bit flash")):
+            measure.tap_v(scale, {"tap": tap}, "slice", "s.yaml")
+
+
+def test_transfer_at_another_full_scale(tmp_path, capsys):
+    """1.0 V to 2.2 V: LSB 75 mV. T1 a quarter LSB high and T15 three quarters high give offset 0.25 LSB and gain
+    error 0.5 LSB on that scale (against q4's scale they would read -1.1 and 3.4 LSB)."""
+    sizes = flash_sizes(tmp_path, low=1.0, high=2.2)
+    ideal_figures = measure.transfer(transfer_file(tmp_path, WIDE), sizes)
+    assert ideal_figures["offset_lsb"] == pytest.approx(0, abs=1e-5)
+    assert ideal_figures["gain_error_lsb"] == pytest.approx(0, abs=1e-5)
+    trips = list(WIDE)
+    trips[0] += 0.25 * WIDE_LSB
+    trips[-1] += 0.75 * WIDE_LSB
+    assert measure.main(["transfer", str(sizes), str(transfer_file(tmp_path, trips))]) == 0
+    figures = printed(capsys)
+    assert figures["offset_lsb"] == pytest.approx(0.25, abs=1e-5)
+    assert figures["gain_error_lsb"] == pytest.approx(0.5, abs=1e-5)
+
+
+def test_transfer_of_another_resolution_fails(tmp_path, capsys):
+    sizes = flash_sizes(tmp_path, bits=3)
+    with pytest.raises(MeasureError, match=re.escape("flash.bits is 3, but the decoder reads 4-bit words (15 comparators) only")):
+        measure.transfer(transfer_file(tmp_path, IDEAL), sizes)
+    assert measure.main(["transfer", str(sizes), str(tmp_path / "transfer.dat")]) == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_transfer_with_a_comparator_beyond_the_sizes_fails(tmp_path):
+    path = transfer_file(tmp_path, IDEAL + [2.1625])
+    with pytest.raises(MeasureError, match=re.escape("column v(t16), but the sizes file gives 15 comparators")):
+        transfer_q4(path)
+
+
+def test_transfer_figures_need_two_trips():
+    with pytest.raises(MeasureError, match="need two trips or more, not 1"):
+        measure.transfer_figures([1.5], [0, 1], 1.1, LSB)
+
+
+def test_trips_at_another_full_scale(tmp_path, capsys, monkeypatch):
+    """Q11 0.3 LSB of 75 mV from its prediction: 0.3, where q4's LSB would give 0.36."""
+    sizes = flash_sizes(tmp_path, low=1.0, high=2.2)
+    trips = [tap + 0.001 for tap in WIDE]
+    trips[10] += 0.3 * WIDE_LSB
+    data = trips_file(tmp_path, trips)
+    assert measure.trips(data, sizes, "tt", 3.3, 27.0)["trip_error_peak_lsb"] == pytest.approx(0.3, abs=1e-5)
+    for name, value in (("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    assert measure.main(["trips", str(sizes), str(data)]) == 0
+    assert printed(capsys)["trip_error_peak_lsb"] == pytest.approx(0.3, abs=1e-5)
+
+
+def test_trips_of_another_resolution(tmp_path):
+    """Three bits over 1.1 V to 2.1 V: seven slices and an LSB of 125 mV."""
+    sizes = flash_sizes(tmp_path, bits=3)
+    trips = [1.1 + k * 0.125 + 0.001 for k in range(1, 8)]
+    trips[2] -= 0.2 * 0.125
+    figures = measure.trips(trips_file(tmp_path, trips), sizes, "tt", 3.3, 27.0)
+    assert figures["trip_error_peak_lsb"] == pytest.approx(0.2, abs=1e-5)
+    assert sorted(figures) == sorted(["trip_error_peak_lsb", *(f"q{k}_v" for k in range(1, 8))])
+
+
+def test_trips_with_a_comparator_beyond_the_sizes_fail(tmp_path):
+    sizes = flash_sizes(tmp_path, bits=3)
+    data = trips_file(tmp_path, [1.1 + k * 0.0625 for k in range(1, 16)])
+    with pytest.raises(MeasureError, match=re.escape("column v(q8), but the sizes file gives 7 comparators")):
+        measure.trips(data, sizes, "tt", 3.3, 27.0)
+
+
+def test_slice_at_another_full_scale(tmp_path, capsys):
+    """Tap 3 of 1.0 V to 2.2 V lies at 1.225 V. Q 0.3 LSB of 75 mV above it reads 0.3 (q4's 62.5 mV would give 0.36)."""
+    sizes = flash_sizes(tmp_path, low=1.0, high=2.2)
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.225 + 0.3 * WIDE_LSB), latch_of(vin, 1.25))
+    assert measure.slice_trip(data, sizes, "slice03")["tap_error_lsb"] == pytest.approx(0.3, rel=1e-4)
+    assert measure.main(["slice", str(sizes), "slice03", str(data)]) == 0
+    assert printed(capsys)["tap_error_lsb"] == pytest.approx(0.3, rel=1e-4)
+
+
+def test_slice_tap_comes_from_the_flash_block_not_the_target(tmp_path):
+    """The flash block says 1.0 V to 2.2 V while the targets stay at q4's taps: slice03's target, 1.2875 V, lies
+    0.0625 / 0.075 = 0.833 LSB above its tap, and a Q trip right on the target reads so."""
+    sizes = flash_sizes(tmp_path, low=1.0, high=2.2, retarget=False)
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, 1.2875), latch_of(vin, 1.29))
+    assert measure.slice_trip(data, sizes, "slice03")["tap_error_lsb"] == pytest.approx(0.0625 / 0.075, rel=1e-4)
+
+
+def test_predicted_at_another_full_scale(tmp_path):
+    """slice08 of 1.0 V to 2.2 V predicts 1.601 V. A Q trip 0.3 LSB of 75 mV above it reads 0.3."""
+    sizes = flash_sizes(tmp_path, low=1.0, high=2.2)
+    vin = np.linspace(0, 3.3, 6601)
+    data = trip_file(tmp_path, vin, ideal(vin, 1.601 + 0.3 * WIDE_LSB), ideal(vin, 1.601))
+    assert measure.predicted(data, sizes, "slice08", "tt", 3.3, 27.0)["trip_error_lsb"] == pytest.approx(0.3, rel=1e-4)
+
+
+def post_inputs(tmp_path, sizes):
+    """The arguments of each sized post on sizes, with a data file that would measure."""
+    vin = np.linspace(0, 3.3, 6601)
+    folders = {name: tmp_path / name for name in ("transfer", "trips", "slice", "predicted")}
+    for folder in folders.values():
+        folder.mkdir(exist_ok=True)
+    slice_data = slice_file(folders["slice"], vin, ideal(vin, 1.6), latch_of(vin, 1.6))
+    return {
+        "transfer": ["transfer", str(sizes), str(transfer_file(folders["transfer"], IDEAL))],
+        "trips": ["trips", str(sizes), str(trips_file(folders["trips"], [t + 0.001 for t in IDEAL]))],
+        "slice": ["slice", str(sizes), "slice08", str(slice_data)],
+        "predicted": ["predicted", str(sizes), "slice08", str(slice_data)],
+    }
+
+
+@pytest.fixture
+def signoff_point(monkeypatch):
+    for name, value in (("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+
+
+@pytest.mark.parametrize("post", ["transfer", "trips", "slice", "predicted"])
+def test_posts_measure_on_q4(tmp_path, signoff_point, capsys, post):
+    """The inputs of the failing cases below, with q4's own sizes file: every post measures."""
+    assert measure.main(post_inputs(tmp_path, Q4)[post]) == 0, capsys.readouterr().err
+
+
+@pytest.mark.parametrize("post", ["transfer", "trips", "slice", "predicted"])
+def test_posts_without_a_flash_block_fail(tmp_path, signoff_point, capsys, post):
+    assert measure.main(post_inputs(tmp_path, without_flash(tmp_path))[post]) == 1
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1 and "flash" in err and "noflash.yaml" in err
+
+
+@pytest.mark.parametrize("post", ["transfer", "trips", "slice", "predicted"])
+@pytest.mark.parametrize("edit", [
+    lambda flash: flash.update(bits="four"),
+    lambda flash: flash.update(fs_v=[2.1, 1.1]),
+    lambda flash: flash.update(fs_v=[1.1]),
+])
+def test_posts_with_a_garbled_flash_block_fail(tmp_path, signoff_point, capsys, post, edit):
+    data = yaml.safe_load(Q4.read_text())
+    edit(data["flash"])
+    sizes = tmp_path / "garbled.yaml"
+    sizes.write_text(yaml.safe_dump(data, sort_keys=False))
+    assert measure.main(post_inputs(tmp_path, sizes)[post]) == 1
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1 and "flash" in err and "garbled.yaml" in err
+
+
+# A planted error in flash's tap arithmetic, caught by the slice post
+
+def run_flash(source, out):
+    """torsiz flash of q4 from the package under source, as a process."""
+    command = [sys.executable, "-m", "torsiz", "flash", "--bits", "4", "--fs", "1.1:2.1", "--ids", "2u", "--l", "1u",
+               "--tables", str(TABLES), "-o", str(out)]
+    return subprocess.Popen(command, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(source)},
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def tap_error_of_a_trip_on_target(tmp_path, sizes, cell_name, capsys):
+    """(target vm_v, tap_error_lsb the slice post prints) for a trip.dat whose Q crosses VIN exactly at the cell's target."""
+    target = yaml.safe_load(sizes.read_text())["cells"][cell_name]["target"]["vm_v"]
+    vin = np.linspace(0, 3.3, 6601)
+    data = slice_file(tmp_path, vin, ideal(vin, target), latch_of(vin, target))
+    assert measure.main(["slice", str(sizes), cell_name, str(data)]) == 0
+    return target, printed(capsys)["tap_error_lsb"]
+
+
+def test_slice_post_catches_taps_spaced_by_the_wrong_lsb(tmp_path, capsys):
+    """tests/faults/flash_lsb_over_2n_minus_1.patch puts tap 15 of q4 at 2.1 V, one LSB above 2.0375 V. A Q trip
+    right on the target that flash wrote then fails q_trip (0.25 LSB), and the same check passes on the unchanged flash."""
+    assert TABLES.is_dir(), f"{TABLES} is missing: build the tables first (make tables)"
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src" / "torsiz", copy / "src" / "torsiz", ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(FAULTS / "flash_lsb_over_2n_minus_1.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    runs = {"planted": run_flash(copy / "src", tmp_path / "planted.yaml"),
+            "plain": run_flash(ROOT / "src", tmp_path / "plain.yaml")}
+    for name, run in runs.items():
+        _, err = run.communicate(timeout=300)
+        assert run.returncode == 0, f"{name} flash: {err}"
+
+    target, error = tap_error_of_a_trip_on_target(tmp_path, tmp_path / "planted.yaml", "slice15", capsys)
+    assert target == pytest.approx(2.1, abs=1e-6)
+    assert error > 0.25 and error == pytest.approx(1.0, abs=1e-4)
+    target, error = tap_error_of_a_trip_on_target(tmp_path, tmp_path / "plain.yaml", "slice15", capsys)
+    assert target == pytest.approx(2.0375, abs=1e-6)
+    assert error < 0.25

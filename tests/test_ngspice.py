@@ -5,7 +5,8 @@ import pytest
 from torsiz import kit as kits, ngspice
 from torsiz.errors import NgspiceError
 
-# nMOS W 0.3/L 1 at VGS = VDS = 1.6 V, tt, 27 C: 17.3 uA here ("Kit and tool notes": about 17 uA).
+# nMOS W 0.3/L 1 at VGS = VDS = 1.6 V, tt, 27 C: 17.3 uA here, and about 17 uA in
+# "torsiz: architecture", section 4.
 DEVICE = """* one device
 .lib cornerMOShv.lib mos_tt
 Vg g 0 1.6

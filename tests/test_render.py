@@ -1,7 +1,11 @@
 """Rendered netlists and benches: generator line, device count and order, stable text."""
 
 import copy
+import errno
+import os
 import re
+import stat
+from pathlib import Path
 
 import pytest
 
@@ -393,3 +397,128 @@ def test_array_ramp_caps_every_inner_node_and_no_port():
     assert len(expected) > 100 and len(re.findall(r"(?m)^Cin", bench)) == len(expected)
     assert caps == expected
     assert bench.count("\nCin") == texts["benches/array15_trips.sp"].count("\nCin")
+
+
+# Writing whole or not at all
+
+Q4_SIZES = ROOT / "designs" / "q4" / "sizes.yaml"
+
+
+def listing(folder):
+    """{relative path: text} of every file under folder, hidden ones too, and every folder as None."""
+    return {path.relative_to(folder).as_posix(): path.read_text() if path.is_file() else None
+            for path in sorted(folder.rglob("*"))}
+
+
+def run_render(out, *, command="render", sizes_path=Q4_SIZES):
+    from torsiz import cli
+    return cli.main([command, str(sizes_path), "-o", str(out)])
+
+
+@pytest.fixture
+def old_q4(tmp_path):
+    """DIR as the Makefile leaves it before render: sizes.yaml, an old render and other files of its own."""
+    out = tmp_path / "q4"
+    for rel, text in {"sizes.yaml": Q4_SIZES.read_text(), "spice/old.spice": "* old\n",
+                      "benches/old.sp": "* old\n", "layout/old.tcl": "# old\n", "notes/keep.txt": "keep\n"}.items():
+        (out / rel).parent.mkdir(parents=True, exist_ok=True)
+        (out / rel).write_text(text)
+    return out
+
+
+def test_render_replaces_spice_and_benches_whole(old_q4, capsys):
+    before = listing(old_q4)
+    assert run_render(old_q4) == 0
+    after = listing(old_q4)
+    texts = render.files(sizes.load(Q4_SIZES), Q4_SIZES)
+    assert {rel: text for rel, text in after.items() if rel.split("/")[0] in ("spice", "benches") and text} == texts
+    assert {rel: text for rel, text in after.items() if rel.split("/")[0] not in ("spice", "benches")} == \
+        {rel: text for rel, text in before.items() if rel.split("/")[0] not in ("spice", "benches")}
+    assert capsys.readouterr().out.split() == [str(old_q4 / rel) for rel in texts]
+
+
+def test_render_twice_gives_the_same_files(tmp_path):
+    assert run_render(tmp_path / "a") == 0
+    first = listing(tmp_path / "a")
+    assert run_render(tmp_path / "a") == 0
+    assert listing(tmp_path / "a") == first
+
+
+def full_disk_after(count, monkeypatch):
+    """Make the write of file number COUNT put half its text on disk, then fail as on a full disk."""
+    written = []
+    real = sizes.write_new
+
+    def write_new(path, text):
+        written.append(path)
+        if len(written) == count:
+            path.write_text(text[: len(text) // 2])
+            raise OSError(errno.ENOSPC, "No space left on device")
+        real(path, text)
+
+    monkeypatch.setattr(sizes, "write_new", write_new)
+    return written
+
+
+@pytest.mark.parametrize("count", [1, 2, 20, "last"])
+def test_full_disk_leaves_dir_as_it_was(old_q4, monkeypatch, capsys, count):
+    total = len(render.files(sizes.load(Q4_SIZES), Q4_SIZES))
+    count = total if count == "last" else count
+    before = listing(old_q4)
+    written = full_disk_after(count, monkeypatch)
+    assert run_render(old_q4) == 2
+    assert len(written) == count
+    lines = capsys.readouterr().err.splitlines()
+    failed = old_q4 / written[-1].parent.name.split(".")[1] / written[-1].name
+    assert lines == [f"torsiz render: cannot write {failed}: the disk is full"]
+    assert listing(old_q4) == before
+
+
+def test_full_disk_in_a_new_dir_leaves_nothing(tmp_path, monkeypatch, capsys):
+    full_disk_after(5, monkeypatch)
+    assert run_render(tmp_path / "new" / "q4") == 2
+    assert len(capsys.readouterr().err.splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("failing", [1, 2])
+def test_a_failed_swap_puts_the_old_folders_back(old_q4, monkeypatch, capsys, failing):
+    """The rename of the new spice (1) or benches (2) into place fails: what was swapped already goes back."""
+    before = listing(old_q4)
+    real = os.rename
+    into_place = []
+
+    def rename(source, target):
+        if ".tmp" in Path(source).name:
+            into_place.append(target)
+            if len(into_place) == failing:
+                raise OSError(errno.EIO, "Input/output error")
+        real(source, target)
+
+    monkeypatch.setattr(sizes.os, "rename", rename)
+    assert run_render(old_q4) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"torsiz render: cannot write {old_q4 / ('spice', 'benches')[failing - 1]}: input/output error"]
+    assert listing(old_q4) == before
+
+
+def test_a_file_in_place_of_a_folder_fails_with_one_line(old_q4, capsys):
+    (old_q4 / "benches" / "old.sp").unlink()
+    (old_q4 / "benches").rmdir()
+    (old_q4 / "benches").write_text("not a folder\n")
+    before = listing(old_q4)
+    assert run_render(old_q4) == 2
+    assert capsys.readouterr().err.splitlines() == [f"torsiz render: {old_q4 / 'benches'} is a file, not a folder"]
+    assert listing(old_q4) == before
+
+
+@pytest.mark.parametrize("mask, file_mode, folder_mode", [(0o022, 0o644, 0o755), (0o027, 0o640, 0o750),
+                                                           (0o077, 0o600, 0o700)])
+def test_outputs_follow_the_umask(tmp_path, mask, file_mode, folder_mode):
+    old = os.umask(mask)
+    try:
+        assert run_render(tmp_path / "q4") == 0
+    finally:
+        os.umask(old)
+    for path in (tmp_path / "q4").rglob("*"):
+        assert stat.S_IMODE(path.stat().st_mode) == (file_mode if path.is_file() else folder_mode), path

@@ -28,8 +28,9 @@ def trips(tmp_path_factory):
     runs at a time."""
     _, misses = char.characterise("ihp-sg13g2", ["tt"], [-40, 27, 85], [1.0], TABLES)
     assert not misses
+
+    # Write and render the whole design, because sizes refuse a flash block that lacks a tap.
     data = flash.run("ihp-sg13g2", TABLES, 4, 1.1, 2.1, 2e-6, 1.0)
-    data["cells"] = {name: data["cells"][name] for name, _, _ in CASES}
     folder = tmp_path_factory.mktemp("second_sim")
     path = folder / "sizes.yaml"
     flash.write(path, data, "tests/test_second_sim.py")

@@ -285,7 +285,8 @@ def first_crossing(x, y):
 
 
 def test_a0_against_ngspice(tap08, sweep):
-    """Equation 5.4 from the tables against -dVOUT/dVIN at ngspice's trip, within 10 %."""
+    """Equation 5.4 of the thesis "High-Speed Low-Voltage CMOS Flash Analog-to-Digital Converter for Wideband
+    Communication System-on-a-Chip" (section 5.2), from the tables, against -dVOUT/dVIN at ngspice's trip, within 10 %."""
     vin, vout = sweep["vin"], sweep["vout"]
     trip = first_crossing(vin, vout - vin)
     k = int(np.searchsorted(vin, trip))
@@ -294,7 +295,7 @@ def test_a0_against_ngspice(tap08, sweep):
 
 
 def test_window_against_ngspice(tap08, sweep):
-    """Equation 5.5 from the tables against the VIN range where ngspice's output nMOS and pMOS are
+    """The thesis's equation 5.5 from the tables against the VIN range where ngspice's output nMOS and pMOS are
     both saturated (vsat > 0): each edge within 10 mV, the lower below the upper."""
     low = first_crossing(sweep["vin"], sweep["sat_p"])     # the pMOS saturates as VOUT falls
     high = first_crossing(sweep["vin"], sweep["sat_n"])    # the nMOS leaves saturation

@@ -128,3 +128,14 @@ def test_interpolation_is_exact_on_grid_points(small):
     li, wi, bi, gi, di = grid["n_l_um"].index(1.0), 1, 1, 6, 8
     got = small.point("n", 1.0, grid["w_um"][wi], grid["vgs_v"][gi], grid["vds_v"][di], grid["vsb_v"][bi])["id"]
     assert got == pytest.approx(float(stored[li, wi, bi, gi, di]), rel=1e-6)
+
+
+@pytest.mark.parametrize("temp, name", [(27, "tt_27C.npz"), (27.0, "tt_27C.npz"), (-40.0, "tt_m40C.npz"), (0, "tt_0C.npz")])
+def test_file_name_of_a_whole_degree(temp, name):
+    assert tables.file_name("tt", temp) == name
+
+
+@pytest.mark.parametrize("temp", [27.4, 26.6, -39.5, 27.000001, float("nan"), float("inf")])
+def test_file_name_refuses_a_part_of_a_degree(temp):
+    with pytest.raises(InputError, match="tables are made at whole degrees only"):
+        tables.file_name("tt", temp)

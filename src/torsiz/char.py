@@ -5,6 +5,7 @@ table whose header already matches the request is kept. A new tt 27 C table must
 measured on this machine within 5 %, or it is not written.
 """
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +17,12 @@ W_UM = (0.3, 0.5, 1.0, 2.0, 5.0)
 L_DEFAULT_UM = {"n": (0.45, 1.0, 2.0, 4.0, 10.0), "p": (0.4, 1.0, 2.0, 4.0, 10.0)}
 STEP_V = 0.05
 V_MAX = 3.6
+# A finer step makes tables of several gigabytes.
+STEP_MIN_V = 0.01
 # To 2.7 V: the pMOS of a stack tripping at 1.1 V under a 3.6 V supply sees up to 2.5 V.
 VSB_V = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7)
 
-# Points measured on this machine (architecture, section 4): (kind, W, L, VGS, VDS, ID in A).
+# Points measured on this machine ("torsiz: architecture", section 4): (kind, W, L, VGS, VDS, ID in A).
 CHECKS = (
     ("n", 0.3, 10.0, 2.0375, 2.0375, 3.1e-6),
     ("n", 0.3, 1.0, 1.6, 1.6, 17e-6),
@@ -29,8 +32,10 @@ CHECK_TOLERANCE = 0.05
 
 
 def sweep_v(step=STEP_V):
+    if not math.isfinite(step) or not STEP_MIN_V <= step <= V_MAX:
+        raise InputError(f"--step {step:g}: outside {STEP_MIN_V:g} to {V_MAX:g} V")
     count = V_MAX / step
-    if step <= 0 or abs(count - round(count)) > 1e-6:
+    if abs(count - round(count)) > 1e-6:
         raise InputError(f"--step {step:g}: not a step that divides 0 to {V_MAX:g} V")
     return [round(i * step, 6) for i in range(int(round(count)) + 1)]
 
@@ -152,6 +157,7 @@ def characterise(kit_name, corners, temps_c, lengths_um, outdir, workers=None, e
         kit.section(corner)
     for temp in temps_c:
         kit.check_temp(temp, "--temps")
+        tables.check_whole(temp, "--temps")
     grid_ = grid(kit, lengths_um, **grid_args)
     shas = tables.models_sha256(kit)
     outdir = Path(outdir)

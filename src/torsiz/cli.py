@@ -5,7 +5,11 @@ input and what is wrong.
 """
 
 import argparse
+import math
+import os
+import re
 import sys
+from pathlib import Path
 
 from . import __version__
 from .errors import InputError, MeasureError, NgspiceError
@@ -17,15 +21,45 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 def _amps(text, what):
     text = text.strip().lower().rstrip("a")
     try:
-        return float(text[:-1]) * _SCALE[text[-1]] if text and text[-1] in _SCALE else float(text)
+        amps = float(text[:-1]) * _SCALE[text[-1]] if text and text[-1] in _SCALE else float(text)
     except ValueError:
-        raise InputError(f"{what} {text!r}: not a current such as 2u") from None
+        amps = math.nan
+    if not math.isfinite(amps):
+        raise InputError(f"{what} {text!r}: not a current such as 2u")
+    return amps
+
+
+def _current(text, what):
+    amps = _amps(text, what)
+    if not amps > 0:
+        raise InputError(f"{what} {text.strip()}: the current must be above 0")
+    return amps
+
+
+def _check_output(path, folder):
+    """Refuse -o before any work when it names a file where a folder is wanted or the reverse, lies below
+    a file, or lies in a read-only folder."""
+    path = Path(path)
+    if folder and os.path.lexists(path) and not path.is_dir():
+        raise InputError(f"-o {path}: is a file, not a folder")
+    if not folder and path.is_dir():
+        raise InputError(f"-o {path}: is a folder, not a file")
+
+    nearest = path if folder else path.parent
+    while not os.path.lexists(nearest):
+        nearest = nearest.parent
+    if not nearest.is_dir():
+        raise InputError(f"-o {path}: {nearest} is a file, not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        raise InputError(f"-o {path}: read-only folder" if nearest == path else f"-o {path}: {nearest} is a read-only folder")
 
 
 def cmd_inverter(args):
     import json
     from . import inverter_cmd
-    ids = _amps(args.ids, "--ids")
+    if args.o:
+        _check_output(args.o, folder=False)
+    ids = _current(args.ids, "--ids")
     l_um = _list(args.l, "--l", _length_um)
     if len(l_um) != 1:
         raise InputError(f"--l {args.l!r}: one unit length")
@@ -35,6 +69,9 @@ def cmd_inverter(args):
         raise InputError(f"--stack {args.stack}: outside 1 to 20")
     result, used = inverter_cmd.run(args.kit, args.tables, args.vm, ids, l_um[0], args.vdd, args.corner, args.temp, args.stack)
     if args.o:
+        # Checked after the run, so that a bad supply or temperature is named first.
+        if args.tap < 1:
+            raise InputError(f"--tap {args.tap}: the tap the comparator serves must be 1 or more")
         inverter_cmd.write_sizes(args.o, args, result, used)
     print(json.dumps(result, indent=1) if args.json else inverter_cmd.report(result, args.corner))
     return 0
@@ -43,12 +80,18 @@ def cmd_inverter(args):
 def cmd_flash(args):
     import shlex
     from . import flash
-    ids = _amps(args.ids, "--ids")
+    _check_output(args.o, folder=False)
+    ids = _current(args.ids, "--ids")
     l_um = _list(args.l, "--l", _length_um)
     if len(l_um) != 1:
         raise InputError(f"--l {args.l!r}: one unit length")
     low, high = flash.parse_fs(args.fs)
     data = flash.run(args.kit, args.tables, args.bits, low, high, ids, l_um[0])
+    missed = flash.missed_tap(data)
+    if missed:
+        print(flash.report(data))
+        print(f"torsiz flash: {missed}, so {args.o} is not written", file=sys.stderr)
+        return 1
     words = ["--bits", str(args.bits), "--fs", args.fs, "--ids", args.ids, "--l", args.l, "--kit", args.kit,
              "--tables", str(args.tables), "-o", str(args.o)]
     flash.write(args.o, data, "torsiz flash " + " ".join(shlex.quote(word) for word in words))
@@ -58,6 +101,7 @@ def cmd_flash(args):
 
 def cmd_render(args):
     from . import render
+    _check_output(args.o, folder=True)
     for path in render.render(args.sizes, args.o):
         print(path)
     return 0
@@ -65,6 +109,7 @@ def cmd_render(args):
 
 def cmd_layout(args):
     from .layout import from_sizes
+    _check_output(args.o, folder=True)
     for path in from_sizes.write(args.sizes, args.o):
         print(path)
     return 0
@@ -88,11 +133,14 @@ def _length_um(item):
 
 def cmd_char(args):
     from . import char
+    _check_output(args.o, folder=True)
     corners = _list(args.corners, "--corners", str.strip)
     temps = _list(args.temps, "--temps", float)
     lengths = _list(args.l, "--l", _length_um)
     if not corners or not temps:
         raise InputError("--corners and --temps each need at least one value")
+    if args.workers is not None and args.workers < 1:
+        raise InputError(f"--workers {args.workers}: must be 1 or more")
     grid_args = {"step": args.step}
     if args.w:
         grid_args["w_um"] = _list(args.w, "--w", _length_um)
@@ -122,7 +170,7 @@ def parser():
     one = sub.add_parser("char", help="characterise the thick-oxide devices into tables",
                          description="Sweep sg13_hv_nmos and sg13_hv_pmos in ngspice and write one table per corner and temperature.")
     one.add_argument("--corners", required=True, help="processes, e.g. tt,ss,ff,sf,fs")
-    one.add_argument("--temps", default="-40,27,85", help="temperatures in C (default -40,27,85)")
+    one.add_argument("--temps", default="-40,27,85", help="temperatures in whole C (default -40,27,85)")
     one.add_argument("--l", default="", help="unit lengths to add to the grid, e.g. 1u,2u")
     one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
     one.add_argument("--step", type=float, default=0.05, help="VGS and VDS step in V (default 0.05)")
@@ -133,32 +181,37 @@ def parser():
     one.set_defaults(run=cmd_char)
     one = sub.add_parser("inverter", help="size one clocked inverter from the tables",
                          description="Solve the widths and stack counts of a clocked inverter whose DC trip is --vm with "
-                                     "--ids through it, and predict its trip at the 9 (VDD, T) points of tt.")
+                                     "--ids through it, and predict its trip at the 9 (VDD, T) points of tt. The gain, "
+                                     "input window and output range follow equations 5.4, 5.5 and 5.3 of the thesis "
+                                     "\"High-Speed Low-Voltage CMOS Flash Analog-to-Digital Converter for Wideband "
+                                     "Communication System-on-a-Chip\", section 5.2.")
     one.add_argument("--vm", type=float, required=True, help="trip point in V")
     one.add_argument("--ids", required=True, help="current at the trip, e.g. 2u")
     one.add_argument("--l", required=True, help="unit length of the stacked devices, e.g. 1u")
     one.add_argument("--vdd", type=float, default=3.3, help="supply in V (default 3.3)")
     one.add_argument("--corner", default="tt", help="process to size at (default tt)")
-    one.add_argument("--temp", type=float, default=27, help="temperature to size at, in C (default 27)")
+    one.add_argument("--temp", type=float, default=27, help="temperature to size at, in whole C (default 27)")
     one.add_argument("--stack", type=int, default=None, help="devices in series in each stack (default: the least that fits)")
     one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
     one.add_argument("--tables", default="build/tables", help="folder of torsiz char's tables (default build/tables)")
     one.add_argument("--json", action="store_true", help="print the report as JSON")
     one.add_argument("--cell", default=None, help="with -o: the comparator cell's name")
-    one.add_argument("--tap", type=int, default=0, help="with -o: the tap the comparator serves")
+    one.add_argument("--tap", type=int, default=0, help="with -o: the tap the comparator serves, 1 or more")
     one.add_argument("-o", metavar="SIZES", default=None, help="also write a sizes file of one comparator (--cell)")
     one.set_defaults(run=cmd_inverter)
     one = sub.add_parser("flash", help="size the comparator slices of a flash quantizer",
                          description="Size one clocked inverter per tap LO + k LSB (LSB = (HI - LO) / 2^bits, "
                                      "k = 1 to 2^bits - 1) so that its DC trip is its tap with --ids through it at tt, "
-                                     "the kit's supply and 27 C, and write the slices and their latch to a sizes file.")
+                                     "the kit's supply and 27 C, and write the slices and their latch to a sizes file. "
+                                     "When a solved trip lies more than 0.1 LSB from its tap, or the trips do not rise "
+                                     "with k, it exits 1 and writes nothing.")
     one.add_argument("--bits", type=int, required=True, help="resolution, 2 to 6 bits (6 is not signed off)")
     one.add_argument("--fs", required=True, help="full scale LO:HI in V, within the supply, e.g. 1.1:2.1")
     one.add_argument("--ids", required=True, help="current of each inverter at its trip, e.g. 2u")
     one.add_argument("--l", default="1u", help="unit length of the stacked devices (default 1u)")
     one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
     one.add_argument("--tables", default="build/tables", help="folder of torsiz char's tables (default build/tables)")
-    one.add_argument("-o", metavar="SIZES", required=True, help="the sizes file to write")
+    one.add_argument("-o", metavar="SIZES", required=True, help="the sizes file to write (not written on exit 1 or 2)")
     one.set_defaults(run=cmd_flash)
     one = sub.add_parser("render", help="write cell netlists and bench decks from a sizes file",
                          description="Write DIR/spice/CELL.spice for every cell and DIR/benches/*.sp for every comparator.")
@@ -173,12 +226,18 @@ def parser():
     return top
 
 
+# Long options that take no value
+_FLAGS = ("--help", "--version", "--json")
+_NEGATIVE = re.compile(r"-(\d|\.\d|inf|nan)", re.IGNORECASE)
+
+
 def _join_lists(argv):
-    """`--temps -40,27,85`: argparse takes a value that starts with '-' for an option; join it."""
+    """`--temps -40,27,85`, `--ids -2u`: argparse takes a word that starts with '-' for an option, and so says
+    only "expected one argument". Join a negative value to its option, so that the command's own check names it."""
     out, argv = [], list(argv)
     while argv:
         word = argv.pop(0)
-        if word in ("--temps", "--vsb") and argv and argv[0][:1] == "-":
+        if word.startswith("--") and "=" not in word and word not in _FLAGS and argv and _NEGATIVE.match(argv[0]):
             word = f"{word}={argv.pop(0)}"
         out.append(word)
     return out

@@ -1,14 +1,17 @@
 """`torsiz flash`: one clocked inverter sized per reference tap of a flash quantizer, and their sizes file."""
 
 import copy
+import math
 
 from . import __version__, inverter_cmd, kit as kits, sizes as sz, solve
 from .errors import InputError
 from .latch import LATCH
 
-BITS = (2, 6)
+BITS = sz.FLASH_BITS
 CORNER = "tt"
 TEMP_C = 27.0
+# Greatest distance of a solved trip from its tap, in LSB
+TAP_LIMIT_LSB = 0.1
 
 # Encoder cells, every device at the kit's least width and length, so that each edge switches the least charge.
 # The register's clock inverter is the encoder's inverter, and its two latches are the slices' latch.
@@ -90,6 +93,41 @@ def run(kit_name, folder, bits, low, high, ids, l_um):
         "encoder": copy.deepcopy(ENCODER),
         "cells": cells,
     }
+
+
+def missed_tap(data):
+    """One line naming the tap whose solved trip lies furthest from it, when that is more than TAP_LIMIT_LSB,
+    or None when every tap is met. A missing or garbled figure counts as a miss."""
+    lsb = data.get("flash", {}).get("lsb_v")
+    if isinstance(lsb, bool) or not isinstance(lsb, (int, float)) or not lsb > 0:
+        return f"flash.lsb_v {lsb!r}: no LSB to hold the taps against"
+    cells = sorted(data.get("cells", {}).values(), key=lambda cell: cell["tap"])
+    if not cells:
+        return "no slices to hold against their taps"
+
+    errors = []
+    for cell in cells:
+        trip = cell.get("solved", {}).get("vm_v")
+        if isinstance(trip, bool) or not isinstance(trip, (int, float)) or not math.isfinite(trip):
+            return f"tap {cell['tap']} at {cell['target']['vm_v']:.4f} V: no solved trip"
+        errors.append(abs(trip - cell["target"]["vm_v"]) / lsb)
+    error = max(errors)
+    worst = cells[errors.index(error)]
+    flat = [(low, high) for low, high in zip(cells, cells[1:]) if not high["solved"]["vm_v"] > low["solved"]["vm_v"]]
+    if error <= TAP_LIMIT_LSB and not flat:
+        return None
+
+    if error > TAP_LIMIT_LSB:
+        target = worst["target"]
+        line = (f"tap {worst['tap']} at {target['vm_v']:.4f} V: the solved trip at {CORNER} {target['vdd_v']:g} V "
+                f"{target['temp_c']:g} C is {worst['solved']['vm_v']:.4f} V, {error:.3g} LSB from the tap "
+                f"(limit {TAP_LIMIT_LSB:g} LSB)")
+        if flat:
+            line += f", and the trip of tap {flat[0][1]['tap']} does not rise above that of tap {flat[0][0]['tap']}"
+        return line
+    low, high = flat[0]
+    return (f"tap {high['tap']} at {high['target']['vm_v']:.4f} V: the solved trip {high['solved']['vm_v']:.4f} V "
+            f"does not rise above that of tap {low['tap']} ({low['solved']['vm_v']:.4f} V)")
 
 
 def write(path, data, command):

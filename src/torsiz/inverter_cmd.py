@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import __version__, char, kit as kits, sizes as sz, solve, tables
 
-TEMPS = (-40, 27, 85)
+TEMPS = sz.PREDICTION_TEMPS_C
 
 
 def load_tables(kit, folder, corner, temp, l_um):
@@ -34,6 +34,7 @@ def run(kit_name, folder, vm, ids, l_um, vdd, corner, temp, stack):
     kit.section(corner)
     kit.check_supply(vdd, "--vdd")
     kit.check_temp(temp, "--temp")
+    tables.check_whole(temp, "--temp")
     tabs, used = load_tables(kit, folder, corner, temp, l_um)
     return solve.design_inverter(tabs, kit, vm, ids, l_um, vdd, temp, stack), used
 
@@ -45,13 +46,13 @@ def report(result, corner):
         f"  nMOS (Wn): W {result['n']['w_um']:.3f} um x {result['n']['stack']} in series, footer W {result['footer']['w_um']:.3f} um L {result['footer']['l_um']:g} um (gate EVAL)",
         f"  pMOS (Wp): W {result['p']['w_um']:.3f} um x {result['p']['stack']} in series, header W {result['header']['w_um']:.3f} um L {result['header']['l_um']:g} um (gate EVALB)",
         f"  at these sizes: trip {result['vm_v']:.4f} V, {result['ids_ua']:.3f} uA",
-        f"  A0 (eq 5.4): {result['a0']:.1f}",
+        f"  A0 (equation 5.4 of the thesis): {result['a0']:.1f}",
     ]
     if result["window_v"]:
         lo, hi = result["window_v"]
         olo, ohi = result["output_range_v"]
-        lines.append(f"  input window, both output devices saturated (eq 5.5): {lo:.4f} to {hi:.4f} V ({(hi - lo) * 1e3:.1f} mV)")
-        lines.append(f"  output range there (eq 5.3): {olo:.3f} to {ohi:.3f} V ({ohi - olo:.3f} V)")
+        lines.append(f"  input window, both output devices saturated (equation 5.5 of the thesis): {lo:.4f} to {hi:.4f} V ({(hi - lo) * 1e3:.1f} mV)")
+        lines.append(f"  output range there (equation 5.3 of the thesis): {olo:.3f} to {ohi:.3f} V ({ohi - olo:.3f} V)")
     else:
         lines.append("  input window: none (an output device is not saturated at the trip)")
     lines.append("  predicted trip at tt (V):   " + "  ".join(f"{t:>5} C" for t in TEMPS))

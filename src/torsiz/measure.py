@@ -2,8 +2,10 @@
 A post reads what its bench wrote, prints "name = value" lines and exits 1 with one line on stderr
 when a file is missing or garbled or a level is never crossed."""
 
+import math
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -86,32 +88,90 @@ def trip(path):
     }
 
 
-def _cell(sizes_path, cell_name):
-    """(sizes, cell) from a sizes file; a bad file or a missing cell raises MeasureError."""
+# Full scale of a flash sizes file
+
+FullScale = namedtuple("FullScale", "low_v high_v bits lsb_v comparators")
+# The sizes file rounds every float to 6 decimals, so its lsb_v can sit up to about 0.6 uV from the LSB of
+# its fs_v. A larger difference means the file disagrees with itself.
+LSB_ROUNDING_V = 1e-6
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _load(sizes_path):
     from . import sizes as sz
     from .errors import InputError
     try:
-        sizes = sz.load(sizes_path)
+        return sz.load(sizes_path)
     except InputError as error:
         raise MeasureError(str(error)) from None
+
+
+def full_scale(sizes, source):
+    """The full scale of a loaded flash sizes mapping, from its flash block: tap k lies at low_v + k lsb_v, with
+    lsb_v = (high - low) / 2^bits and 2^bits - 1 comparators."""
+    flash = sizes.get("flash")
+    if not isinstance(flash, dict):
+        raise MeasureError(f"{source}: no flash block, so no full scale (flash.bits and flash.fs_v)")
+    for key in ("bits", "fs_v"):
+        if key not in flash:
+            raise MeasureError(f"{source}: the flash block has no {key}")
+
+    from .sizes import FLASH_BITS
+    bits = flash["bits"]
+    if isinstance(bits, bool) or not isinstance(bits, int) or not FLASH_BITS[0] <= bits <= FLASH_BITS[1]:
+        raise MeasureError(f"{source}: flash.bits is {bits!r}, not a whole number from {FLASH_BITS[0]} to {FLASH_BITS[1]}")
+    ends = flash["fs_v"]
+    if not (isinstance(ends, list) and len(ends) == 2 and all(map(_number, ends)) and ends[0] < ends[1]):
+        raise MeasureError(f"{source}: flash.fs_v is {ends!r}, not two rising voltages [low, high]")
+
+    low, high = float(ends[0]), float(ends[1])
+    lsb = (high - low) / 2 ** bits
+    if "lsb_v" in flash:
+        written = flash["lsb_v"]
+        if not _number(written) or abs(written - lsb) > LSB_ROUNDING_V:
+            raise MeasureError(f"{source}: flash.lsb_v is {written!r}, but fs_v and bits give {lsb:.6g} V")
+    return FullScale(low, high, bits, lsb, 2 ** bits - 1)
+
+
+def read_full_scale(sizes_path):
+    """The full scale of a flash sizes file."""
+    return full_scale(_load(sizes_path), sizes_path)
+
+
+def _cell(sizes_path, cell_name):
+    """(sizes, cell) from a sizes file; a bad file or a missing cell raises MeasureError."""
+    sizes = _load(sizes_path)
     if cell_name not in sizes["cells"]:
         raise MeasureError(f"{sizes_path}: no cell {cell_name}")
     return sizes, sizes["cells"][cell_name]
 
 
+def tap_v(scale, cell, cell_name, source):
+    """The voltage of a cell's tap on the full scale."""
+    k = cell["tap"]
+    if not 1 <= k <= scale.comparators:
+        raise MeasureError(f"{source}: {cell_name} has tap {k}, outside 1 to {scale.comparators} "
+                           f"of a {scale.bits}-bit flash")
+    return scale.low_v + k * scale.lsb_v
+
+
 def slice_trip(path, sizes_path, cell_name):
-    """The slice's trips against its tap, in the LSB of the sizes file's flash request."""
+    """The slice's trips, and its Q trip against its tap placed from the sizes file's flash block.
+
+    The tap is not read from the cell's target, so that an error in flash's own tap arithmetic shows here."""
     sizes, cell = _cell(sizes_path, cell_name)
-    lsb = sizes.get("flash", {}).get("lsb_v")
-    if isinstance(lsb, bool) or not isinstance(lsb, (int, float)) or not lsb > 0:
-        raise MeasureError(f"{sizes_path}: no flash.lsb_v, a positive number, to give the tap error in LSB")
+    scale = full_scale(sizes, sizes_path)
+    tap = tap_v(scale, cell, cell_name, sizes_path)
     d = read_wrdata(path, ["v(vin)", "v(q)", "v(t)", "v(vdd)", "i(vdd)"])
     q_trip, q_index = _q_trip(d)
     t_trip, _ = crossing(d["v(vin)"], d["v(t)"], float(np.median(d["v(vdd)"])) / 2)
     return {
         "q_trip_v": q_trip,
         "t_trip_v": t_trip,
-        "tap_error_lsb": abs(q_trip - cell["target"]["vm_v"]) / lsb,
+        "tap_error_lsb": abs(q_trip - tap) / scale.lsb_v,
         "trip_gap_mv": abs(t_trip - q_trip) * 1e3,
         "i_cell_trip_ua": -at_index(d["i(vdd)"], q_index) * 1e6,
     }
@@ -160,20 +220,16 @@ def off(path):
     return {"i_off_na": max(abs(values[name]) for name in OFF_LEVELS) * 1e9}
 
 
-# Full scale of q4, 1.1 V to 2.1 V: transition k lies at 1.1 V + k LSB.
-FULL_SCALE_LOW_V = 1.1
-LSB_V = (2.1 - FULL_SCALE_LOW_V) / 16
-
-
 def predicted(path, sizes_path, cell_name, process, vdd_v, temp_c):
     """The Q trip of a comparator's or a slice's trip.dat against the solver's prediction for (process, vdd_v, temp_c)."""
     from . import sizes as sz
-    _, cell = _cell(sizes_path, cell_name)
+    sizes, cell = _cell(sizes_path, cell_name)
+    lsb = full_scale(sizes, sizes_path).lsb_v
     item = sz.prediction(cell, vdd_v, temp_c) if process == "tt" else None
     if item is None:
         raise MeasureError(f"{sizes_path}: {cell_name} has no prediction for {process}, {vdd_v:g} V, {temp_c:g} C")
     q_trip = _q_trip(read_wrdata(path, ["v(vin)", "v(q)"]))[0]
-    return {"q_trip_v": q_trip, "predicted_v": item["vm_v"], "trip_error_lsb": abs(q_trip - item["vm_v"]) / LSB_V}
+    return {"q_trip_v": q_trip, "predicted_v": item["vm_v"], "trip_error_lsb": abs(q_trip - item["vm_v"]) / lsb}
 
 
 HOLD_VALUES = ("th_min", "th_max", "tl_min", "tl_max", "vdd_v")
@@ -201,9 +257,14 @@ def latch(path):
 
 # Transfer and trips of the comparator array, from the quasi-static ramp
 
-ARRAY = decode.WORD
 # The ramp must start within this of 0 V and reach within this of VDD.
 RAMP_END_V = 1e-3
+# A trip is read only where VIN rises at most this many times the ramp's least rate. Elsewhere the array's lag,
+# which grows with the rate, would move the trip unnoticed.
+FAST_RATIO = 1.5
+# Rates are taken over spans in which VIN rises by at least this much. wrdata prints 9 digits, so a step of a
+# few ns on the slow part moves VIN by only a few printed units.
+RATE_SPAN_V = 1e-5
 
 
 def _crossings(y, level):
@@ -211,6 +272,20 @@ def _crossings(y, level):
     high = y >= level
     rows = np.flatnonzero(high[1:] != high[:-1])
     return [(i + (level - y[i]) / (y[i + 1] - y[i]), bool(high[i + 1])) for i in rows]
+
+
+def _header(path):
+    with open(path, errors="replace") as data:
+        for line in data:
+            if line.strip():
+                return line.split()
+    return []
+
+
+def _check_columns(path, node, count):
+    """Fail where the data file holds a comparator beyond the count of the sizes file, which no figure would read."""
+    if f"v({node}{count + 1})" in _header(path):
+        raise MeasureError(f"{path}: column v({node}{count + 1}), but the sizes file gives {count} comparators")
 
 
 def _check_ramp(path, vin, vdd):
@@ -225,6 +300,36 @@ def _check_ramp(path, vin, vdd):
         raise MeasureError(f"{path}: the ramp ends at VIN = {vin.max():.6g} V and never reaches VDD ({vdd:g} V)")
 
 
+def _ramp_rates(path, time, vin):
+    """(rows that bound the spans, dVIN/dt of each span in V/s) along the ramp."""
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        row = int(np.flatnonzero(steps <= 0)[0])
+        raise MeasureError(f"{path}: time does not rise after {time[row]:.9g} s")
+
+    bounds = [0]
+    for row in range(1, len(vin)):
+        if vin[row] - vin[bounds[-1]] >= RATE_SPAN_V:
+            bounds.append(row)
+    if len(bounds) < 2:
+        raise MeasureError(f"{path}: VIN rises by less than {RATE_SPAN_V * 1e6:g} uV, so the ramp has no rate")
+    # The last span also takes the rows after its end.
+    bounds[-1] = len(vin) - 1
+    bounds = np.array(bounds)
+    return bounds, np.diff(vin[bounds]) / np.diff(time[bounds])
+
+
+def _check_slow(path, name, row, vin, rates):
+    """Fail where the crossing at a fractional row lies on a fast part of the ramp."""
+    bounds, rate = rates
+    span = min(max(int(np.searchsorted(bounds, row, side="right")) - 1, 0), len(rate) - 1)
+    least = float(rate.min())
+    if rate[span] > FAST_RATIO * least:
+        raise MeasureError(f"{path}: {name} crosses at VIN = {at_index(vin, row):.4f} V, where VIN rises at "
+                           f"{rate[span] * 1e-3:.3g} mV/us, more than {FAST_RATIO:g} times the ramp's least rate "
+                           f"({least * 1e-3:.3g} mV/us)")
+
+
 def codes(thermometer, level):
     """The codes along the ramp, in order: the decoded thermometer word at the first row and after every crossing
     of level by any T_k, the crossings taken in interpolated order (ties in comparator order)."""
@@ -237,60 +342,66 @@ def codes(thermometer, level):
     return out
 
 
-def transfer_figures(trips, codes_along):
-    """The transfer figures of the static trips T[1..15] (V, comparator order) and the codes along the ramp.
+def transfer_figures(trips, codes_along, low_v, lsb_v):
+    """The transfer figures of the static trips T[1..n] (V, comparator order) and the codes along the ramp, with
+    offset and gain error against the full scale whose transition k lies at low_v + k lsb_v.
 
-    Every figure has a value whatever the order of the trips, except when T15 equals T1 and no average step exists."""
+    Every figure has a value whatever the order of the trips, except when Tn equals T1 and no average step exists."""
     trips = np.asarray(trips, float)
-    lsb_avg = (trips[-1] - trips[0]) / (ARRAY - 1)
+    count = len(trips)
+    if count < 2:
+        raise MeasureError(f"DNL and gain error need two trips or more, not {count}")
+    lsb_avg = (trips[-1] - trips[0]) / (count - 1)
     if lsb_avg == 0:
-        raise MeasureError(f"T15 equals T1 ({trips[0]:.6g} V): the average step is zero and DNL has no value")
+        raise MeasureError(f"T{count} equals T1 ({trips[0]:.6g} V): the average step is zero and DNL has no value")
     dnl = np.diff(trips) / lsb_avg - 1
     produced = set(codes_along)
-    missing = sum(code not in produced for code in range(ARRAY + 1))
+    missing = sum(code not in produced for code in range(count + 1))
     reversals = sum(b < a for a, b in zip(codes_along, codes_along[1:]))
     figures = {
         "missing_codes": float(missing),
         "reversals": float(reversals),
         "dnl_peak_lsb": float(np.max(np.abs(dnl))),
-        "offset_lsb": float((trips[0] - (FULL_SCALE_LOW_V + LSB_V)) / LSB_V),
-        "gain_error_lsb": float(((trips[-1] - trips[0]) - (ARRAY - 1) * LSB_V) / LSB_V),
+        "offset_lsb": float((trips[0] - (low_v + lsb_v)) / lsb_v),
+        "gain_error_lsb": float(((trips[-1] - trips[0]) - (count - 1) * lsb_v) / lsb_v),
         "code_ok": 1.0 if missing == 0 and reversals == 0 else 0.0,
     }
     figures.update({f"t{k}_v": float(v) for k, v in enumerate(trips, start=1)})
     return figures
 
 
-def transfer(path):
-    """Transfer of the array from its ramp: T[k] where T_k first rises through VDD/2, and the codes along the ramp."""
-    names = [f"v(t{k})" for k in range(1, ARRAY + 1)]
-    d = read_wrdata(path, ["v(vin)", *names, "v(vdd)"])
+def transfer(path, sizes_path):
+    """Transfer of the array from its ramp: T[k] where T_k first rises through VDD/2, and the codes along the ramp,
+    against the full scale of the sizes file. Every T[k] must lie on the slow part of the ramp."""
+    scale = read_full_scale(sizes_path)
+    if scale.comparators != decode.WORD:
+        raise MeasureError(f"{sizes_path}: flash.bits is {scale.bits}, but the decoder reads {decode.BITS}-bit words "
+                           f"({decode.WORD} comparators) only")
+    names = [f"v(t{k})" for k in range(1, scale.comparators + 1)]
+    d = read_wrdata(path, ["time", "v(vin)", *names, "v(vdd)"])
+    _check_columns(path, "t", scale.comparators)
     vin, vdd = d["v(vin)"], float(np.median(d["v(vdd)"]))
     _check_ramp(path, vin, vdd)
+    rates = _ramp_rates(path, d["time"], vin)
     level = vdd / 2
     trips = []
     for k, name in enumerate(names, start=1):
         rises = [row for row, rising in _crossings(d[name], level) if rising]
         if not rises:
             raise MeasureError(f"{path}: T{k} never rises through VDD/2 ({level:g} V)")
+        _check_slow(path, f"T{k}", rises[0], vin, rates)
         trips.append(at_index(vin, rises[0]))
-    return transfer_figures(trips, codes([d[name] for name in names], level))
+    return transfer_figures(trips, codes([d[name] for name in names], level), scale.low_v, scale.lsb_v)
 
 
-def _array_slices(sizes_path):
-    """[(tap, cell)] of the array's slices 1 to 15 in a sizes file."""
-    from . import sizes as sz
-    from .errors import InputError
-    try:
-        sizes = sz.load(sizes_path)
-    except InputError as error:
-        raise MeasureError(str(error)) from None
+def _array_slices(sizes, sizes_path, count):
+    """[(tap, name, cell)] of the array's slices 1 to count in a sizes mapping."""
     by_tap = {}
     for name, cell in sizes["cells"].items():
         if cell["kind"] == "slice":
             by_tap.setdefault(cell["tap"], []).append((name, cell))
     out = []
-    for k in range(1, ARRAY + 1):
+    for k in range(1, count + 1):
         found = by_tap.get(k, [])
         if len(found) != 1:
             raise MeasureError(f"{sizes_path}: {len(found)} slices of tap {k}; the array needs exactly one")
@@ -298,17 +409,21 @@ def _array_slices(sizes_path):
     return out
 
 
-def q_trips(path, vdd_v):
-    """VIN where each Q_k of a trips ramp first falls through VIN, k = 1..15."""
-    names = [f"v(q{k})" for k in range(1, ARRAY + 1)]
-    d = read_wrdata(path, ["v(vin)", *names])
+def q_trips(path, vdd_v, comparators):
+    """VIN where each Q_k of a trips ramp first falls through VIN, k = 1..comparators. Every one must lie on the
+    slow part of the ramp."""
+    names = [f"v(q{k})" for k in range(1, comparators + 1)]
+    d = read_wrdata(path, ["time", "v(vin)", *names])
+    _check_columns(path, "q", comparators)
     vin = d["v(vin)"]
     _check_ramp(path, vin, vdd_v)
+    rates = _ramp_rates(path, d["time"], vin)
     out = []
     for k, name in enumerate(names, start=1):
         falls = [row for row, rising in _crossings(d[name] - vin, 0.0) if not rising]
         if not falls:
             raise MeasureError(f"{path}: Q{k} never falls through VIN")
+        _check_slow(path, f"Q{k}", falls[0], vin, rates)
         out.append(at_index(vin, falls[0]))
     return out
 
@@ -317,14 +432,16 @@ def trips(path, sizes_path, process, vdd_v, temp_c):
     """Each slice's Q trip from the ramp against the solver's prediction for (process, vdd_v, temp_c); the largest
     difference in LSB."""
     from . import sizes as sz
+    sizes = _load(sizes_path)
+    scale = full_scale(sizes, sizes_path)
     predictions = []
-    for k, name, cell in _array_slices(sizes_path):
+    for k, name, cell in _array_slices(sizes, sizes_path, scale.comparators):
         item = sz.prediction(cell, vdd_v, temp_c) if process == "tt" else None
         if item is None:
             raise MeasureError(f"{sizes_path}: {name} has no prediction for {process}, {vdd_v:g} V, {temp_c:g} C")
         predictions.append(item["vm_v"])
-    found = q_trips(path, vdd_v)
-    figures = {"trip_error_peak_lsb": max(abs(p - q) / LSB_V for p, q in zip(predictions, found))}
+    found = q_trips(path, vdd_v, scale.comparators)
+    figures = {"trip_error_peak_lsb": max(abs(p - q) / scale.lsb_v for p, q in zip(predictions, found))}
     figures.update({f"q{k}_v": v for k, v in enumerate(found, start=1)})
     return figures
 
@@ -361,6 +478,10 @@ def _trips_post(argv):
     return trips(_signoff_file(argv[1:], "trips.dat"), argv[0], process, vdd, temp)
 
 
+def _transfer_post(argv):
+    return transfer(_signoff_file(argv[1:], "transfer.dat"), argv[0])
+
+
 def _slice_post(argv):
     return slice_trip(_signoff_file(argv[2:], "trip.dat"), argv[0], argv[1])
 
@@ -386,7 +507,7 @@ def sparkle_figures(outputs, words):
     """Code errors and the Gray and direct errors of the bubble words, from the codes the encoder gave."""
     if len(outputs) != len(words):
         raise MeasureError(f"{len(outputs)} codes for {len(words)} words")
-    valid = [decode.valid(code) for code in range(ARRAY + 1)]
+    valid = [decode.valid(code) for code in range(decode.WORD + 1)]
     bubbles = [(code, word) for code, word in zip(outputs, words) if word not in valid]
     if not bubbles:
         raise MeasureError("no word with a bubble among the words")
@@ -427,10 +548,9 @@ def sparkle(path):
 
 
 POSTS = {"trip": (trip, "trip.dat"), "itrip": (itrip, "itrip.dat"), "off": (off, "off.dat"),
-         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat"), "transfer": (transfer, "transfer.dat"),
-         "sparkle": (sparkle, "sparkle.dat")}
+         "hold": (hold, "hold.dat"), "latch": (latch, "latch.dat"), "sparkle": (sparkle, "sparkle.dat")}
 SIZED_POSTS = {"predicted": _predicted_post, "slice": _slice_post}
-ARRAY_POSTS = {"trips": _trips_post}
+ARRAY_POSTS = {"transfer": _transfer_post, "trips": _trips_post}
 USAGE = (f"usage: python3 -m torsiz.measure {{{','.join(POSTS)}}} [FILE] | {{{','.join(SIZED_POSTS)}}} SIZES CELL [FILE]"
          f" | {{{','.join(ARRAY_POSTS)}}} SIZES [FILE]")
 

@@ -164,12 +164,7 @@ def _array(env, common, sizes, row, out):
 
 
 def render(sizes_path, outdir):
-    """Load sizes_path and write every file under outdir. Returns the paths written."""
+    """Load sizes_path and write every file under outdir, replacing outdir/spice and outdir/benches whole.
+    Returns the paths written."""
     sizes = sz.load(sizes_path)
-    texts = files(sizes, sizes_path)
-    written = []
-    for rel, text in texts.items():
-        path = Path(outdir) / rel
-        sz.write_atomic(path, text)
-        written.append(path)
-    return written
+    return sz.write_folders(outdir, files(sizes, sizes_path))

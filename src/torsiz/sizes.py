@@ -1,11 +1,14 @@
 """The sizes.yaml schema: load, validate, write. A sizes file is the one hand-off between sizing and
-every later step; an example of each cell kind is in doc/sizes.md.
+every later step; the document "The sizes file" gives an example of each cell kind.
 
 "Wn" and "Wp" of a device mean its width and its stack count together.
 """
 
+import errno
+import math
 import os
-import tempfile
+import secrets
+import shutil
 from pathlib import Path
 
 import yaml
@@ -24,6 +27,11 @@ REGISTER_CELL = "register"
 ENCODER_CELL = "encoder"
 ENCODER_CELLS = (INVERTER_CELL, XOR_CELL, REGISTER_CELL, ENCODER_CELL)
 XOR_PARTS = ("input", "mux", "output")
+FLASH_BITS = (2, 6)
+# Temperatures of the predictions, each at every supply of the kit
+PREDICTION_TEMPS_C = (-40, 27, 85)
+# A written LSB may differ from (HI - LO) / 2^bits by the 6 decimals that dump keeps.
+LSB_TOLERANCE_V = 1e-6
 
 
 def _need(mapping, key, where, kind):
@@ -33,6 +41,8 @@ def _need(mapping, key, where, kind):
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise InputError(f"{where}.{key}: {value!r} is not a number")
+        if not math.isfinite(value):
+            raise InputError(f"{where}.{key}: {value!r} is not a finite number")
         return float(value)
     if kind is int:
         if isinstance(value, bool) or not isinstance(value, int):
@@ -112,43 +122,152 @@ def validate(data, source="sizes"):
         kind = _need(cell, "kind", where, str)
         if kind not in KINDS:
             raise InputError(f"{where}.kind: {kind!r} is not a cell kind torsiz draws ({', '.join(KINDS)})")
-        target = _need(cell, "target", where, dict)
-        tgt = {key: _need(target, key, f"{where}.target", float) for key in ("vm_v", "ids_ua", "vdd_v", "temp_c")}
-        tgt["corner"] = _need(target, "corner", f"{where}.target", str)
-        kit.check_supply(tgt["vdd_v"], f"{where}.target.vdd_v:")
-        kit.check_temp(tgt["temp_c"], f"{where}.target.temp_c:")
-        if not 0 < tgt["vm_v"] < tgt["vdd_v"]:
-            raise InputError(f"{where}.target.vm_v: {tgt['vm_v']:g} V is outside the supply 0 to {tgt['vdd_v']:g} V")
-        quantizer = _inverter(_need(cell, "quantizer", where, dict), f"{where}.quantizer", kit)
-        sharpener = cell.get("sharpener", "same")
-        if sharpener != "same":
-            sharpener = _inverter(sharpener, f"{where}.sharpener", kit)
-        out["cells"][name] = {"kind": kind, "tap": _need(cell, "tap", where, int), "target": tgt,
-                              "quantizer": quantizer, "sharpener": sharpener}
-        if "solved" in cell:
-            out["cells"][name]["solved"] = _need(cell, "solved", where, dict)
-        if "predictions" in cell:
-            out["cells"][name]["predictions"] = _predictions(cell["predictions"], f"{where}.predictions", kit)
+        out["cells"][name] = _cell(cell, kind, where, kit)
+
+    _check_names(out["cells"], "encoder" in data, source)
+    _check_taps(out["cells"], source)
     if any(cell["kind"] == "slice" for cell in out["cells"].values()):
         out["latch"] = _latch(_need(data, "latch", source, dict), f"{source}: latch", kit)
-        if LATCH_CELL in out["cells"] or any(LATCH_CELL == sub for name, cell in out["cells"].items()
-                                             for sub in inverter_cells(name, cell)):
-            raise InputError(f"{source}: the cell name {LATCH_CELL!r} belongs to the slices' latch")
     if "encoder" in data:
         if "latch" not in out:
             raise InputError(f"{source}: the encoder's register needs the slices' latch (the top-level mapping latch)")
         out["encoder"] = _encoder(_need(data, "encoder", source, dict), f"{source}: encoder", kit)
-        taken = [name for name in ENCODER_CELLS if name in out["cells"] or any(
-            name == sub for cell_name, cell in out["cells"].items() for sub in inverter_cells(cell_name, cell))]
-        if taken:
-            raise InputError(f"{source}: the cell name {taken[0]!r} belongs to the encoder")
     if "flash" in data:
-        out["flash"] = _need(data, "flash", source, dict)
+        out["flash"] = _flash(_need(data, "flash", source, dict), f"{source}: flash", kit)
+        _check_flash_cells(out, source, kit)
+
     tabs = data.get("tables", [])
     if not isinstance(tabs, list) or not all(isinstance(t, dict) for t in tabs):
         raise InputError(f"{source}: tables is not a list of mappings")
     out["tables"] = tabs
     return out
+
+
+def _cell(cell, kind, where, kit):
+    """One comparator or slice in canonical form."""
+    target = _need(cell, "target", where, dict)
+    tgt = {key: _need(target, key, f"{where}.target", float) for key in ("vm_v", "ids_ua", "vdd_v", "temp_c")}
+    tgt["corner"] = _need(target, "corner", f"{where}.target", str)
+    kit.check_supply(tgt["vdd_v"], f"{where}.target.vdd_v:")
+    kit.check_temp(tgt["temp_c"], f"{where}.target.temp_c:")
+    if not 0 < tgt["vm_v"] < tgt["vdd_v"]:
+        raise InputError(f"{where}.target.vm_v: {tgt['vm_v']:g} V is outside the supply 0 to {tgt['vdd_v']:g} V")
+    if not tgt["ids_ua"] > 0:
+        raise InputError(f"{where}.target.ids_ua: {tgt['ids_ua']:g} uA, and the current must be above 0")
+    if tgt["corner"] not in kit.sections:
+        raise InputError(f"{where}.target.corner: {tgt['corner']!r} is not a corner of {kit.name} ({', '.join(kit.sections)})")
+
+    quantizer = _inverter(_need(cell, "quantizer", where, dict), f"{where}.quantizer", kit)
+    sharpener = cell.get("sharpener", "same")
+    if sharpener != "same":
+        sharpener = _inverter(sharpener, f"{where}.sharpener", kit)
+    out = {"kind": kind, "tap": _need(cell, "tap", where, int), "target": tgt, "quantizer": quantizer, "sharpener": sharpener}
+    if "solved" in cell:
+        out["solved"] = _solved(_need(cell, "solved", where, dict), f"{where}.solved")
+    if "predictions" in cell:
+        out["predictions"] = _predictions(cell["predictions"], f"{where}.predictions", kit)
+    return out
+
+
+def _solved(data, where):
+    """The solver's figures at the sizes. The window and the output range are None where an output device
+    is not saturated at the trip."""
+    out = {key: _need(data, key, where, float) for key in ("vm_v", "ids_ua", "a0")}
+    for key in ("window_v", "output_range_v"):
+        pair = data.get(key)
+        if pair is not None:
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise InputError(f"{where}.{key}: {pair!r} is not two numbers or null")
+            pair = [_need({key: value}, key, where, float) for value in pair]
+        out[key] = pair
+    return out
+
+
+def _generated_names(cells, encoder):
+    """{name: what owns it} of the cells that render and layout make on their own."""
+    names = {}
+    for name, cell in cells.items():
+        names[f"{name}_inv"] = f"the quantization inverter of {name}"
+        if cell["sharpener"] != "same":
+            names[f"{name}_shp"] = f"the sharpener of {name}"
+    slices = [name for name, cell in cells.items() if cell["kind"] == "slice"]
+    if slices:
+        names[LATCH_CELL] = "the slices' latch"
+    if len(slices) >= 2:
+        names[PAIR_CELL] = "the pair of slices"
+        names[f"array{len(slices)}"] = "the array of slices"
+    if encoder:
+        names |= dict.fromkeys(ENCODER_CELLS, "the encoder")
+    return names
+
+
+def _check_names(cells, encoder, source):
+    generated = _generated_names(cells, encoder)
+    for name in cells:
+        if name in generated:
+            raise InputError(f"{source}: the cell name {name!r} belongs to {generated[name]}")
+
+
+def _check_taps(cells, source):
+    seen = {}
+    for name, cell in cells.items():
+        if cell["kind"] != "slice":
+            continue
+        if cell["tap"] in seen:
+            raise InputError(f"{source}: cells.{seen[cell['tap']]} and cells.{name} share tap {cell['tap']}")
+        seen[cell["tap"]] = name
+
+
+def _flash(data, where, kit):
+    """The request of a flash design: bits, full scale, LSB, current a tap and unit length."""
+    bits = _need(data, "bits", where, int)
+    if not FLASH_BITS[0] <= bits <= FLASH_BITS[1]:
+        raise InputError(f"{where}.bits: {bits} is outside {FLASH_BITS[0]} to {FLASH_BITS[1]}")
+    ends = _need(data, "fs_v", where, list)
+    if len(ends) != 2:
+        raise InputError(f"{where}.fs_v: {ends!r} is not two voltages LO, HI")
+    low, high = (_need({"fs_v": value}, "fs_v", where, float) for value in ends)
+    if not 0 < low < high < kit.supply_v:
+        raise InputError(f"{where}.fs_v: {low:g} to {high:g} V is not an increasing pair within the supply "
+                         f"0 to {kit.supply_v:g} V")
+    lsb = _need(data, "lsb_v", where, float)
+    expected = (high - low) / 2 ** bits
+    if not abs(lsb - expected) <= LSB_TOLERANCE_V:
+        raise InputError(f"{where}.lsb_v: {lsb:g} V is not (HI - LO) / 2^bits = {expected:g} V")
+    ids = _need(data, "ids_ua", where, float)
+    if not ids > 0:
+        raise InputError(f"{where}.ids_ua: {ids:g} uA, and the current must be above 0")
+    l_um = _need(data, "l_um", where, float)
+    for kind in ("n", "p"):
+        kit.check_size(kind, kit.device(kind).w_um[0], l_um, f"{where}.l_um")
+    return {"bits": bits, "fs_v": [low, high], "lsb_v": lsb, "ids_ua": ids, "l_um": l_um}
+
+
+def _check_flash_cells(out, source, kit):
+    """A flash design holds one slice a tap, 1 to 2^bits - 1, each with all its predictions."""
+    bits = out["flash"]["bits"]
+    top = 2 ** bits - 1
+    slices = {cell["tap"]: name for name, cell in out["cells"].items() if cell["kind"] == "slice"}
+    for tap, name in slices.items():
+        if not 1 <= tap <= top:
+            raise InputError(f"{source}: cells.{name}.tap {tap} is outside 1 to {top}, the taps of flash.bits {bits}")
+    missing = [tap for tap in range(1, top + 1) if tap not in slices]
+    if missing:
+        raise InputError(f"{source}: flash.bits {bits} needs a slice at each tap 1 to {top}, and tap {missing[0]} has "
+                         f"none ({len(slices)} of {top} slices)")
+
+    points = [(vdd, temp) for vdd in kit.supplies_v for temp in PREDICTION_TEMPS_C]
+    for tap in sorted(slices):
+        where = f"{source}: cells.{slices[tap]}"
+        have = [(item["vdd_v"], item["temp_c"]) for item in _need(out["cells"][slices[tap]], "predictions", where, list)]
+        for vdd, temp in points:
+            found = sum(1 for point in have if abs(point[0] - vdd) < 1e-6 and abs(point[1] - temp) < 1e-6)
+            if found != 1:
+                raise InputError(f"{where}.predictions: {found} at {vdd:g} V, {temp:g} C, and a flash design needs one at "
+                                 f"each of the {len(points)} (VDD, T) points of tt ({len(have)} given)")
+        if len(have) != len(points):
+            raise InputError(f"{where}.predictions: {len(have)} given, and a flash design needs exactly the "
+                             f"{len(points)} (VDD, T) points of tt")
 
 
 def _predictions(items, where, kit):
@@ -237,15 +356,148 @@ def sharpener_cell(name, cell):
     return f"{name}_inv" if cell["sharpener"] == "same" else f"{name}_shp"
 
 
+_REASONS = {errno.ENOSPC: "the disk is full", errno.EDQUOT: "the disk quota is used up",
+            errno.EROFS: "read-only file system", errno.EACCES: "permission denied", errno.EPERM: "permission denied",
+            errno.ENOTDIR: "a part of the path is a file, not a folder", errno.EISDIR: "is a folder, not a file"}
+
+
+def output_error(path, error, doing="write"):
+    """The one-line InputError for an OSError met on path."""
+    reason = _REASONS.get(error.errno) or error.strerror or str(error)
+    return InputError(f"cannot {doing} {path}: {reason[:1].lower()}{reason[1:]}")
+
+
+def _fresh(folder, prefix, make):
+    """make(folder / (prefix + a random suffix)) for a name not yet taken; returns (path, what make returned)."""
+    for _ in range(100):
+        path = Path(folder) / f"{prefix}{secrets.token_hex(4)}"
+        try:
+            return path, make(path)
+        except FileExistsError:
+            continue
+    raise FileExistsError(errno.EEXIST, "no free temporary name", str(folder))
+
+
+def _make_folder(folder, made):
+    """mkdir -p folder, adding every folder it makes to made (outermost first)."""
+    folder, missing = Path(folder), []
+    while not os.path.lexists(folder):
+        missing.append(folder)
+        folder = folder.parent
+    for path in reversed(missing):
+        try:
+            os.mkdir(path)
+        except FileExistsError:
+            # Another torsiz in the same tree (make -j) can make it first.
+            if path.is_dir():
+                continue
+            raise
+        made.append(path)
+
+
+def _remove_empty(made):
+    for path in reversed(made):
+        try:
+            path.rmdir()
+        except OSError:
+            break
+
+
+def save_atomic(path, write, mode="wb"):
+    """Call write(file) on a new file beside path, then rename it to path, so no partial file is left.
+
+    The file is opened with mode 0666 so that the umask applies, as it would to an ordinary open().
+    An OSError becomes an InputError of one line naming path."""
+    path = Path(path)
+    made, temp = [], None
+    try:
+        _make_folder(path.parent, made)
+        temp, handle = _fresh(path.parent, f".{path.name}.",
+                              lambda name: os.open(name, os.O_WRONLY | os.O_CREAT | os.O_EXCL | os.O_CLOEXEC, 0o666))
+        with os.fdopen(handle, mode) as out:
+            write(out)
+        os.replace(temp, path)
+    except BaseException as error:
+        if temp is not None:
+            temp.unlink(missing_ok=True)
+        _remove_empty(made)
+        if isinstance(error, OSError):
+            raise output_error(path, error) from None
+        raise
+
+
 def write_atomic(path, text):
     """Write text to path through a temporary name in the same folder, so no partial file is left."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    save_atomic(path, lambda out: out.write(text), "w")
+
+
+def write_new(path, text):
+    with open(path, "x") as out:
+        out.write(text)
+
+
+def write_folders(outdir, texts):
+    """Write {relative path: text} under outdir whole or not at all, and return the paths written.
+
+    The files of each top folder (spice, benches, layout) go into a new hidden folder beside it, and the new
+    folders replace the old ones only once every file is written. The rest of outdir is left alone."""
+    outdir = Path(outdir)
+    groups = {}
+    for rel in texts:
+        top, _, below = rel.partition("/")
+        if not below:
+            raise ValueError(f"{rel}: not below a folder")
+        groups.setdefault(top, []).append((rel, below))
+
+    made, temps, current = [], {}, outdir
     try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.replace(temp, path)
-    except BaseException:
-        Path(temp).unlink(missing_ok=True)
+        _make_folder(outdir, made)
+        for top, files in groups.items():
+            current = outdir / top
+            if os.path.lexists(current) and not current.is_dir():
+                raise InputError(f"{current} is a file, not a folder")
+            temps[top] = temp = _fresh(outdir, f".{top}.tmp", lambda name: os.mkdir(name, 0o777))[0]
+            for rel, below in files:
+                current = outdir / rel
+                (temp / below).parent.mkdir(parents=True, exist_ok=True)
+                write_new(temp / below, texts[rel])
+        _swap(outdir, temps)
+    except BaseException as error:
+        for temp in temps.values():
+            shutil.rmtree(temp, ignore_errors=True)
+        _remove_empty(made)
+        if isinstance(error, OSError):
+            raise output_error(current, error) from None
         raise
+    return [outdir / rel for rel in texts]
+
+
+def _swap(outdir, temps):
+    # Move each old folder aside before its new one takes the name, so every step can be undone.
+    swapped, top = [], None
+    try:
+        for top, temp in temps.items():
+            final, aside = outdir / top, None
+            if os.path.lexists(final):
+                aside = outdir / f".{top}.old{secrets.token_hex(4)}"
+                os.rename(final, aside)
+            swapped.append((final, aside, temp))
+            os.rename(temp, final)
+    except OSError as error:
+        for final, aside, temp in reversed(swapped):
+            if not os.path.lexists(temp):
+                os.rename(final, temp)
+            if aside is not None:
+                os.rename(aside, final)
+        raise output_error(outdir / top, error) from None
+
+    for _, aside, _ in swapped:
+        if aside is None:
+            continue
+        try:
+            if aside.is_symlink():
+                aside.unlink()
+            else:
+                shutil.rmtree(aside)
+        except OSError as error:
+            raise output_error(aside, error, "remove the old folder") from None

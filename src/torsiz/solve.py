@@ -308,14 +308,16 @@ class Inverter:
         return d - self.p.unit.value("vdss", g, d, s)
 
     def gain(self, vm):
-        """A0 = (gm_n + gm_p) / (gds_n + gds_p) at VIN = VOUT = vm (equation 5.4), by central differences."""
+        """A0 = (gm_n + gm_p) / (gds_n + gds_p) at VIN = VOUT = vm, by central differences. This is equation 5.4
+        of the thesis "High-Speed Low-Voltage CMOS Flash Analog-to-Digital Converter for Wideband Communication
+        System-on-a-Chip", section 5.2."""
         gm = (self.i_n(vm + DV, vm) - self.i_n(vm - DV, vm) + self.i_p(vm - DV, vm) - self.i_p(vm + DV, vm)) / (2 * DV)
         gds = (self.i_n(vm, vm + DV) - self.i_n(vm, vm - DV) + self.i_p(vm, vm - DV) - self.i_p(vm, vm + DV)) / (2 * DV)
         return gm / gds
 
     def window(self, vm):
         """(low, high, vout_low, vout_high): the VIN range where both output devices are saturated
-        (equation 5.5) and the output range there (equation 5.3). None when one is not saturated at vm.
+        (the thesis, equation 5.5) and the output range there (equation 5.3). None when one is not saturated at vm.
 
         Each edge is found along the transfer curve in VOUT, where the margin of the one output device
         that leaves saturation there is near-linear and VIN follows at a warm start."""

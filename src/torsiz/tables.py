@@ -75,21 +75,26 @@ def header_for(kit, corner, temp_c, grid, shas=None):
     }
 
 
+def check_whole(temp_c, what):
+    """Tables are named and made at whole degrees, so refuse any other temperature."""
+    if not float(temp_c).is_integer():
+        raise InputError(f"{what} {temp_c:.10g} C: tables are made at whole degrees only")
+
+
 def file_name(corner, temp_c):
-    return f"{corner}_{'m' if temp_c < 0 else ''}{abs(int(round(temp_c)))}C.npz"
+    check_whole(temp_c, "temperature")
+    return f"{corner}_{'m' if temp_c < 0 else ''}{abs(int(temp_c))}C.npz"
 
 
 def save(path, header, arrays):
     """Write a table atomically. arrays: {"n_id": ndarray, ...}."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temp = path.with_name(f".{path.name}.part.npz")
-    try:
-        np.savez_compressed(temp, header=np.array(json.dumps(header, sort_keys=True)),
+    from .sizes import save_atomic
+
+    def write(out):
+        np.savez_compressed(out, header=np.array(json.dumps(header, sort_keys=True)),
                             **{key: np.asarray(value, dtype=np.float32) for key, value in arrays.items()})
-        temp.replace(path)
-    finally:
-        temp.unlink(missing_ok=True)
+
+    save_atomic(path, write)
 
 
 def read_header(path):

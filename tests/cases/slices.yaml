@@ -1,6 +1,7 @@
-# Slices of taps 1, 8 and 15 of q4, for the tests of render and measure.
+# Slices of taps 1, 8 and 15 of q4, for the tests of render and layout.
 # Each cell is the quantizer that `torsiz inverter --vm V --ids 2u --l 1u --cell sliceKK --tap K` wrote from the tt
-# tables of build/tables, with its kind set to slice; the latch is torsiz.latch.LATCH and flash the 4-bit request.
+# tables of build/tables, with its kind set to slice, and the latch is torsiz.latch.LATCH.
+# There is no flash block because three slices are not a whole 4-bit flash design, which sizes would refuse.
 format: 1
 kit: ihp-sg13g2
 generator: torsiz 0.1.0
@@ -8,12 +9,6 @@ tables:
 - {file: tt_27C.npz, corner: tt, temp_c: 27.0, tool_version: 0.1.0, header_sha256: 57e8244a50af411a64939ca881b5e0e6ffd8f6d75aefe12ffbe271c78707ac4a}
 - {file: tt_m40C.npz, corner: tt, temp_c: -40.0, tool_version: 0.1.0, header_sha256: 1b945491fdf7c1d31baeca636ebab9e21ee399136e370c7ead236bdfd6ef7511}
 - {file: tt_85C.npz, corner: tt, temp_c: 85.0, tool_version: 0.1.0, header_sha256: 866fab9499d67ea28418769dac9cd527de4ab17f4839e966ee73b18989596a8c}
-flash:
-  bits: 4
-  fs_v: [1.1, 2.1]
-  lsb_v: 0.0625
-  ids_ua: 2.0
-  l_um: 1.0
 latch:
   input:
     n: {w_um: 0.3, l_um: 0.45}

@@ -1,7 +1,5 @@
 """`torsiz layout SIZES -o DIR`: the Magic Tcl of every cell of a sizes file, under DIR/layout."""
 
-from pathlib import Path
-
 from .. import sizes as sz
 from ..errors import InputError
 from .array import array_cell, array_slices, array_tcl
@@ -70,10 +68,5 @@ def _encoder(sizes):
 
 
 def write(sizes_path, outdir):
-    texts = files(sz.load(sizes_path))
-    written = []
-    for rel, text in texts.items():
-        path = Path(outdir) / rel
-        sz.write_atomic(path, text)
-        written.append(path)
-    return written
+    """Write every script under outdir/layout, replacing that folder whole. Returns the paths written."""
+    return sz.write_folders(outdir, files(sz.load(sizes_path)))

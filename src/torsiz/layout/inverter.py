@@ -36,11 +36,11 @@ from decimal import ROUND_HALF_UP, Decimal
 
 GENERATOR = "torsiz.layout.inverter"
 
-# Model range of the thick-oxide devices (kit notes, "ngspice with IHP SG13G2"), in nm.
+# Model range of the thick-oxide devices ("Kit and tool notes", section "ngspice with IHP SG13G2"), in nm.
 W_MIN, W_MAX = 300, 10000
 L_MIN_N, L_MIN_P, L_MAX = 450, 400, 10000
 STACK_MAX = 20
-GRID = 5  # nm: Magic's internal unit with "magscale 1 2" (kit notes)
+GRID = 5  # nm: Magic's internal unit with "magscale 1 2" (the kit notes, section "Magic with IHP SG13G2")
 
 # Layout constants, in nm.
 CONT = 160           # Cnt.a: contact side
