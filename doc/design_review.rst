@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of "Design review of the architecture" (R1 to R20) and both cases of the issue
+Every finding of "Design review of the architecture" (R1 to R31) and both cases of the issue
 "Cases from a second review of the plan" (S1, S2) has one row here, with the test or run that covers
 it today. Where nothing covers it yet, the row names the piece of "torsiz: architecture", section 8,
 that will build the cover.
@@ -28,9 +28,9 @@ failure, and low when only the planning is at stake, while a finding that did no
      - t_eval = 0.6 us at tt. At every PVT point the window is longer than the slowest comparator's
        settling, and at ss, 3.0 V, 85 C the whole chain settles within 1.4 us.
      - Not built yet, piece 7 (sequencer and its delay benches at ss 3.0 V 85 C and ff 3.6 V -40 C)
-       and piece 9 (conversion bench, rows 3 and 4). cmp_tap08 already has the clock switches that
-       the window needs, and its off bench (row off_current of signoff/cmp.toml) holds the supply
-       current with EVAL low at 1 nA or less at ff, 3.6 V, 85 C.
+       and piece 9 (conversion bench, rows 3 and 4). Every slice already has the clock switches that
+       the window needs, and rows off_current_01 to off_current_15 of signoff/slices.toml hold each
+       slice's supply current with EVAL and LAT low at 1 nA or less at ff, 3.6 V, 85 C.
    * - R2
      - At ss, 3.0 V, -40 C tap 15 settles slower than t_eval, so VIN at the code-14 centre after a
        code-15 conversion gives 15. The static transfer passes, and so does code_errors, because B is
@@ -48,11 +48,13 @@ failure, and low when only the planning is at stake, while a finding that did no
        27 and 85 C, and sizes.yaml holds 15 x 9 predictions. trip_prediction runs at the 9 points,
        mismatch_yield too in the long form (R13), and the post exits non-zero when the point's
        prediction is missing.
-     - ``torsiz inverter`` predicts the trip at the 9 tt points and writes them into the sizes file
-       (designs/cmp_tap08/sizes.yaml). Row trip_prediction of signoff/cmp.toml holds the extracted
-       cell's Q trip within 0.25 LSB of the prediction for each point's supply and temperature, and
-       its post fails where the prediction is missing (tests/test_measure.py). The 15 x 9 of q4 is
-       piece 4 (torsiz flash).
+     - ``torsiz flash`` writes the 15 x 9 predictions into designs/q4/sizes.yaml
+       (tests/test_flash.py, test_sizes_file_holds_15_slices_of_9_predictions). Rows
+       trip_prediction_01 to trip_prediction_15 of signoff/slices.toml hold each extracted slice's Q
+       trip within 0.25 LSB of the prediction for each point's supply and temperature, and row
+       trip_prediction of signoff/array.toml holds row 5 on the extracted array15. Both posts fail
+       where the prediction is missing (tests/test_measure.py). Row 5 on q4 itself is not built yet,
+       pieces 8 and 9 (q4's static rows).
    * - R4
      - The Wn-doubled fault rebuilds the layout, and signoff probes only nets labelled in the top
        cell. The probe of a slice-internal output fails and voids the run, and a crash is no catch.
@@ -60,9 +62,10 @@ failure, and low when only the planning is at stake, while a finding that did no
      - Q1..Q15 and T1..T15 are labelled on metal in the top cell. The DC figures are split into the
        transfer bench (T words, rows 1 and 2) and the trips bench (Q against VIN, row 5), so one bad
        probe cannot void both.
-     - cmp_tap08 labels Q and OUT on metal in its top cell. The lvs of signoff/cmp.toml checks them as
-       ports, and its trip bench reads them on the extracted netlist. q4's top cell with Q1..Q15 and
-       T1..T15 is not built yet, piece 8.
+     - array15 labels Q1..Q15 and T1..T15 on each slice's own metal (tests/test_layout.py,
+       test_array_labels_sit_on_each_slice_s_own_metal), and the LVS of signoff/array.toml checks
+       them as ports. Its transfer bench reads the T words and its trips bench Q against VIN. q4's
+       top cell with these labels is not built yet, piece 8.
    * - R5
      - At tt, 3.6 V T15 lies near 2.25 V, so a sweep from 1.1 to 2.1 V never gives code 15 and row 1
        fails on a gain error. With crossed trips a code-step measure has no value, the run is voided,
@@ -71,10 +74,12 @@ failure, and low when only the planning is at stake, while a finding that did no
      - Sweep from 0 V to VDD and take T[k] where comparator k's own output crosses VDD/2,
        interpolated. Every figure is always printed, and code_ok = 0 for a sample with a missing code
        or a reversal.
-     - cmp_tap08's benches sweep VIN from 0 V to VDD at each supply (tests/test_render.py,
-       test_benches_sweep_0_to_vdd_and_keep_no_temperature). Crossings are interpolated, and a
-       missing crossing fails the run (tests/test_measure.py). q4's transfer and trips benches are
-       not built yet, piece 5.
+     - The array's transfer and trips benches ramp VIN from 0 V to VDD at each supply
+       (tests/test_render.py, test_array_ramp_from_0_to_vdd_slow_across_every_trip), and their posts
+       fail on a ramp that stops short of VDD (tests/test_measure.py,
+       test_a_ramp_not_from_0_to_vdd_fails). Crossings are interpolated, every figure is printed when
+       trips cross, and code_ok is 0 with a missing code or a reversal (tests/test_measure.py). The
+       benches on q4 itself are not built yet, pieces 8 and 9 (q4's static rows).
    * - R6
      - A 27 C table answers an 85 C request and ``torsiz inverter`` prints sizes with exit 0. A table
        made before a kit update passes, and sizes.yaml says nothing of its tables.
@@ -88,8 +93,8 @@ failure, and low when only the planning is at stake, while a finding that did no
        tool version). tests/test_tables.py refuses a 27 C file for an 85 C request, another kit,
        corner, section, grid, model hash or tool version, a truncated file and points past the grid.
        tests/test_char.py holds the three measured points at 5 % (cases just inside and just past)
-       and compares four off-grid points with direct ngspice operating points. The record of the
-       tables in sizes.yaml is piece 4.
+       and compares four off-grid points with direct ngspice operating points. ``torsiz flash``
+       records the tables it read in sizes.yaml (tests/test_flash.py).
    * - R7
      - A patch to sizes.yaml leaves build/gds/q4.gds as it was, so DNL does not move and the fault is
        not caught. A patch to the netlist alone is caught by LVS, the wrong check, and a blanket
@@ -99,9 +104,9 @@ failure, and low when only the planning is at stake, while a finding that did no
        solve.py), and its build remakes everything downstream with make -B. Its ``fails`` names the
        exact check. R17 adds make -o for the patched file and the tables.
      - The solver swap patches solve.py, the file where the bug would live. Its build
-       ``make rebuild-cmp`` re-sizes, renders, lays out and rebuilds the GDS with the tree's own code
-       (PYTHONPATH=src), and signoff/cmp.toml reads schematics and sizes from that build. The other
-       three faults are piece 10.
+       ``make rebuild-q4`` re-sizes, renders, lays out and rebuilds the GDS with the tree's own code
+       (PYTHONPATH=src), and signoff/slices.toml reads schematics and sizes from that build. The
+       other three faults are piece 10.
    * - R8
      - A prediction recomputed from the written sizes follows the swapped Wn and Wp and agrees with
        ngspice, so row 5 passes. With stacks at the 0.3 um floor a width-only swap moves a trip by
@@ -112,8 +117,8 @@ failure, and low when only the planning is at stake, while a finding that did no
        to a copy and shows a predicted shift of at least 1 LSB.
      - The predictions are computed inside the solver at the final sizes, before the output stage
        (torsiz.solve.quantizer_sizes), and nothing downstream recomputes them. The ``[[fault]]``
-       tests/faults/solver_swap.patch of signoff/cmp.toml swaps Wn and Wp (width and stack count) in
-       that output stage and rebuilds with ``make rebuild-cmp``, and spec:trip_prediction fails
+       tests/faults/solver_swap.patch of signoff/slices.toml swaps Wn and Wp (width and stack count)
+       in that output stage and rebuilds with ``make rebuild-q4``, and spec:trip_prediction_08 fails
        (signoff's faults check). tests/test_solve.py applies the same patch to a copy and finds the
        trip of the swapped sizes at least 1 LSB from the written predictions.
    * - R9
@@ -125,8 +130,8 @@ failure, and low when only the planning is at stake, while a finding that did no
        the DC trip in 6 short windows per comparator, and the spectrum takes 64 conversions. CI
        characterises tt only, at 3 temperatures, and the step ceiling is tight only near CLK edges.
        Measured seconds go into "Budget", and patience is set from them.
-     - "Budget", section "signoff run signoff/cmp.toml", records the seconds of the cell's sign-off
-       runs. q4's benches are not built yet, pieces 5, 9 and 12.
+     - "Budget" records the seconds of the slices' and the array's sign-off runs and of whole CI
+       runs held to 2 cores. q4's benches are not built yet, pieces 8, 9 and 12.
    * - R10
      - Each step of the plan was about four pieces of three hours. "flash + render + array layout +
        transfer bench" needs 85 DC runs and a new tiled layout, more than one sitting.
@@ -164,7 +169,7 @@ failure, and low when only the planning is at stake, while a finding that did no
        ``make test`` and ends SIGNOFF OPEN with lock PASS. signoff/q4full.toml (long form, locked
        signoff/q4full.limits.toml) was run once outside CI with ``signoff run`` and ended SIGNOFF
        OPEN. ``torsiz verify`` is piece 11, and the measured seconds of q4's benches are
-       pieces 5, 9 and 12, none built yet.
+       pieces 8, 9 and 12, none built yet.
    * - R14
      - 15 copies of cmp_tap08 swept from 0 to 3.3 V take 37,225 Newton iterations (60 s) with 19
        "stepping failed" warnings, about 2,500 iterations a transition whatever the step, and
@@ -172,7 +177,9 @@ failure, and low when only the planning is at stake, while a finding that did no
      - high
      - Transfer and trips are read from a quasi-static transient ramp, its lag checked once against a
        DC sweep of one slice, with at most 1,500 timepoints a run.
-     - Not built yet, piece 5 (transfer and trips benches).
+     - The transfer and trips benches of signoff/array.toml read T and Q from a quasi-static ramp of
+       the extracted array15, and the study "Lag of the array's ramp" holds that ramp against a DC
+       sweep of each slice alone (R21). The ramps on q4 itself are not built yet, pieces 8 and 9.
    * - R15
      - On the 15-comparator ramp from 0.9 V the operating point fails (gmin and source stepping at
        x0.xq.nf1, a footer's inner node). With itl1 = 1000 it converges, and then the transient stops
@@ -182,7 +189,9 @@ failure, and low when only the planning is at stake, while a finding that did no
        gives (rshunt = 1e14 ran in 18 s). A leakage bench never uses rshunt, because it adds 33 fA a
        node.
      - torsiz.ngspice voids a run whose output reports failed gmin or source stepping or "timestep
-       too small". q4's benches are not built yet, piece 5 first (transfer and trips).
+       too small". The array's ramps converge with bench capacitors on the slices' inner nodes, and
+       their posts fail on a run that stops before VDD (tests/test_measure.py,
+       test_a_file_cut_after_the_last_trip_fails). q4's benches are not built yet, pieces 8 and 9.
    * - R16
      - At ss, 3.0 V, -40 C code 7 is only 0.4 LSB wide (DNL -0.6 and +0.6, within 0.75). T7 + 0.25
        LSB and T8 - 0.25 LSB each lie 0.15 LSB from the other trip, so the rule "0.25 LSB from every
@@ -202,10 +211,10 @@ failure, and low when only the planning is at stake, while a finding that did no
      - medium
      - A fault's build keeps the patched file and the tables from being remade (make -o), and a test
        shows that the faulted netlist carries the doubled width.
-     - The solver_swap fault of signoff/cmp.toml patches solve.py, which no rule makes, so its build
-       cannot undo the patch. That build, ``make rebuild-cmp``, is make -B with -o for the venv and
-       the three tt tables, so ``make -n rebuild-cmp`` lists the sizes file, views and GDS and never
-       torsiz char or the venv. The wn_doubled fault and its test are not built yet, piece 10.
+     - The solver_swap fault of signoff/slices.toml patches solve.py, which no rule makes, so its
+       build cannot undo the patch. That build, ``make rebuild-q4``, is make -B with -o for the venv
+       and the three tt tables, so ``make -n rebuild-q4`` lists the sizes file, views and GDS and
+       never torsiz char or the venv. The wn_doubled fault and its test are not built yet, piece 10.
    * - R18
      - "CI runs signoff run, whole" was read as one bare run over every configuration.
      - none
@@ -223,8 +232,9 @@ failure, and low when only the planning is at stake, while a finding that did no
      - The budget counts the serial chain plus half the core-seconds, under 50 minutes on 2 cores.
        Once q4's rows run, the slices' and the array's configurations keep only what q4 does not
        judge, and the cost per conversion is cut before any coverage is.
-     - The short form as in R13. The measured seconds of q4's benches are not built yet, pieces 5, 9
-       and 12, and the faults' reruns are piece 10.
+     - The short form as in R13. The measured seconds of q4's benches are not built yet, pieces 8, 9
+       and 12, and the faults' reruns are piece 10. Since R29 the budget counts the serial chain
+       whole.
    * - R20
      - CI builds only tt tables, and the tables hold no capacitances, so flash cannot compute a
        settling time within t_eval at ss, 3.0 V, -40 C. The check would fail the build or be skipped
@@ -232,7 +242,139 @@ failure, and low when only the planning is at stake, while a finding that did no
      - medium
      - flash makes no settling check. The conversion bench judges settling at every corner it runs,
        by decisions at 0.25 LSB from the opposite state.
-     - Not built yet, piece 4 (torsiz flash) and piece 9 (conversion bench).
+     - ``torsiz flash`` makes no settling check. The conversion bench that judges settling is not
+       built yet, piece 9.
+   * - R21
+     - The budget priced a ramp at 30 s, while the slow ramp had been measured at 55 to 120 s on a
+       machine loaded eight deep. Scaled to q4's devices, those figures put the short form at 100 to
+       180 minutes on 2 cores. Pinned to one core each under the same load, the slow and the
+       committed ramp then took 41.5 s and 42.0 s of analysis on the extracted array15, so the rate
+       itself costs nothing. q4's own ramp, estimated at 30 s, stays a risk.
+     - high
+     - The static-rows piece times one q4 ramp before it moves any row, and the budget of "torsiz:
+       architecture", section 7, is recomputed from it. Cost is cut in the ramp first (the least bench
+       capacitance, a wider step ceiling away from the trips, each adopted only after the lag check),
+       and corners, samples and limits never move.
+     - The transfer and trips benches of signoff/array.toml ramp at 0.02 mV/us with a 50 us step
+       ceiling (torsiz.render.ARRAY_RAMP, tests/test_render.py,
+       test_array_ramp_from_0_to_vdd_slow_across_every_trip). The study "Lag of the array's ramp"
+       holds this ramp against a DC sweep of each slice alone on the extracted array15 at tt 3.3 V
+       27 C, ss 3.0 V -40 C and fs 3.6 V 85 C. The timing of one q4 ramp is not built yet, pieces 8
+       and 9 (q4's static rows).
+   * - R22
+     - The clocked benches were to find the least cshunt that converges and then run at half that
+       value, a run that stops by definition. At 20 fF on every node and about 50 swings a
+       conversion, halving cshunt moves iavg by 7 % at 1 uA, never within 2 %.
+     - high
+     - rshunt comes first. Where cshunt is still needed, a second run at twice the least value gives
+       the share of the added capacitance, held against a hand calculation. The rows are judged at the
+       least value, which only adds charge and delay.
+     - Not built yet, piece 9 (conversion bench). The sparkle bench on the encoder's schematic already
+       runs at cshunt 20 fF with no run at twice that value. Its figures are codes, and the delays
+       that its study records include that load (study "Sparkle bench of the encoder").
+   * - R23
+     - Where two trips lie 0.3 LSB apart, the level T[k] + 0.25 LSB sits 0.05 LSB below T[k+1], so
+       the decision of comparator k+1 there is not judged. With a clocked shift of -0.1 LSB it latches
+       1, and its own test then starts from 1. The first conversion after start begins from a
+       leakage balance.
+     - medium
+     - A set-up conversion at T[k] - 0.5 LSB (rising) or T[k] + 0.5 LSB (falling) comes first
+       wherever the level before a test lies less than 0.25 LSB on the far side of the tested trip.
+       Each run opens with one conversion at 0 V that no figure reads.
+     - Not built yet, piece 9 (conversion bench).
+   * - R24
+     - The routing writer refuses two nets on one track, and the net-short fault was written as a
+       patch that puts T8's drop on T9's track. make stops, no GDS exists, and signoff counts the
+       crash as no catch.
+     - medium
+     - The patch acts on the shapes that the writer emits after its checks, one metal2 jumper between
+       the T8 and T9 drops. A test shows that the patched writer passes its checks and the build
+       reaches GDS.
+     - Not built yet, piece 10 (the four faults). The routing writer itself is piece 8, and the fault
+       stands on signoff/pending as unbuilt:fault:net_short.
+   * - R25
+     - Row 3's levels were named three ways: code centres and ideal transitions in section 2 of the
+       plan, decision levels and static transitions in section 6, code centres in the conversion
+       piece. None put VIN on a comparator's own trip, where its inverter and sharpener both sit at
+       mid-rail, so iavg could read up to 60 nA low at tt.
+     - low
+     - One list in section 6: the decision levels with their set-up levels, the 16 code centres and
+       the 15 static trips of that corner. R31 later gives each form its own list.
+     - Not built yet, piece 9 (conversion bench). Rows supply_tt and supply_corners of both locks
+       read iavg_ua at the worst held input level.
+   * - R26
+     - On the extracted array15 alone a clocked conversion took about 35 s of one core with
+       ngspice's default solver and 15 s with KLU (3 conversions in 104 s and 46 s, same figures).
+       rshunt alone and cshunt 1 fF stopped at the first EVAL edge, and cshunt 10 fF ran. With its
+       encoder and sequencer q4 takes about 25 s a conversion, so 9 corners of 62 to 77 conversions
+       need 14,000 to 17,000 core-seconds, more than CI's 60 minutes on 2 cores hold for everything.
+     - high
+     - The locked short form runs the conversion rows at a few corners with shorter level lists (six
+       corners after R27 and R28), and the long form keeps every level at all 45 points. A release
+       needs both, and no limit moved. The conversion bench uses KLU and the least cshunt that
+       converges (R22).
+     - Rows clocked_decisions, supply_tt, supply_corners, code_valid and decoder_agrees of
+       signoff/q4.limits.toml hold tt, tt_hot_high, ss_hot_low, ff_cold_high, sf_cold_low and
+       fs_hot_high between them, and signoff/q4full.limits.toml holds every point. The bench is not
+       built yet, piece 9.
+   * - R27
+     - t_eval comes from delay cells whose speed follows mostly one device type, while the
+       comparator needs both. At fs 3.6 V 85 C a window set by the nMOS grows about 7 % while the
+       inverter's current stays within 2 % of tt, so a comparator with 5 % margin at tt (ratio 1.05)
+       falls to 0.98. With the pMOS setting the window, sf 3.0 V -40 C gives 0.96. R26's three
+       corners all pass, and the latched bit is stale at fs.
+     - high
+     - The short form tests taps 1, 8 and 15 in both directions at ss 3.0 V 85 C, sf 3.0 V -40 C and
+       fs 3.6 V 85 C, and every comparator at tt. The post prints decision_margin_ns (sharpener
+       output crossing VDD/2 to LAT falling), so the long form ranks all 45 points and the
+       sequencer's margin table ranks the 9. A point with less margin joins the short form.
+     - Row clocked_decisions of signoff/q4.limits.toml holds sf_cold_low and fs_hot_high beside
+       ss_hot_low, and its reason names the three taps. decision_margin_ns and the bench are not
+       built yet, piece 9, and the sequencer's margin table is piece 7.
+   * - R28
+     - An inverter at its trip draws about 1.13 times more at ff than at tt, and 1.33 to 1.39 times
+       more at ff 3.6 V -40 C than at ff 3.6 V 85 C (single-inverter runs), while the switched charge
+       does not change with process. A q4 at 2.7 uA at tt 3.3 V 27 C can reach 3.15 uA at tt 3.6 V
+       85 C, over 3 uA, while ff 3.6 V 85 C passes its 6 uA easily. ff 3.6 V -40 C, not the corner
+       that R26 named, draws the most.
+     - medium
+     - supply_tt at tt 3.3 V 27 C and tt 3.6 V 85 C, and supply_corners at ss 3.0 V 85 C, ff 3.6 V
+       -40 C, sf 3.0 V -40 C and fs 3.6 V 85 C. The long form finds the true peak at 45 points.
+     - Row supply_tt of the short form of q4's specification (signoff/q4.limits.toml) holds 3 uA at
+       tt and tt_hot_high, and row supply_corners holds 6 uA at ss_hot_low, ff_cold_high,
+       sf_cold_low and fs_hot_high. The conversion bench that reads iavg_ua is not built yet,
+       piece 9.
+   * - R29
+     - Counting the set-up, tables, pytest, DRC, LVS and extraction of q4, its four faulted builds
+       and the slices' configuration whole, the short form at 25 s a conversion and 30 s a ramp takes
+       about 56 minutes on 2 cores, not 47. The budget had halved work that runs in series and left
+       out q4's own checks.
+     - high
+     - The budget counts the serial chain whole. The static-rows piece times one q4 ramp and one q4
+       conversion before the conversion bench is built, and cost is cut in the benches first.
+     - "Budget" holds the wall time of whole ``.ci/run`` runs held to 2 cores, serial chain included
+       (section "CI after the venv set-up"). The timing of one q4 ramp and one q4 conversion is not
+       built yet, pieces 8 and 9.
+   * - R30
+     - On q4 the sequencer makes EVAL and LAT, and cshunt loads its timing nodes too. t_eval grows
+       (10 % of 0.6 us is 60 ns, more than the 50 ns LAT-to-EVAL gap of the array bench), so a
+       decision that needs the longer window passes.
+     - medium
+     - Explicit convergence capacitors go only on the nodes where runs stop (the slices' stack
+       nodes), never on the sequencer's timing nodes or the clocks. Where cshunt cannot be avoided,
+       margins are extrapolated to no added capacitance from runs at c and 2c.
+     - The array's ramp benches carry explicit capacitors on the slices' inner nodes alone and none on
+       a port such as EVAL or LAT (tests/test_render.py,
+       test_array_ramp_caps_every_inner_node_and_no_port). The clocked benches on q4 are not built
+       yet, piece 9.
+   * - R31
+     - The conversion bench's level lists were counted three ways: 16 code centres and 15 trips in
+       sections 2 and 6 of the plan (62 to 77 conversions), 47 in section 7, about 34 in R26 and the
+       conversion piece. A short form built from section 6 would take 71 minutes.
+     - low
+     - Section 6 names both lists with their counts, and the datasheet says which list made each
+       figure.
+     - Not built yet, piece 9 (conversion bench).
    * - S1
      - In the far-near order Q_k holds its state between conversions, so at the code-1 centre T1 is
        already high from the code-15 level and at the code-14 centre T15 is already low. T1..T7 are
@@ -260,14 +402,46 @@ Rules for the conversion bench
 The conversion bench is piece 9. At each corner it runs as follows:
 
 1. A quasi-static ramp with TE high on the extracted netlist gives that corner's static trips T[k].
-2. VIN is then held at each level for one conversion at 50 kS/s. The levels are T[k] + 0.25 LSB for
-   k = 1..15 in rising order, then T[k] - 0.25 LSB for k = 15..1 in falling order, so every
-   comparator decides at 0.25 LSB from the opposite state in both directions (R11, R12).
-3. The 15 static transition levels follow, for the supply current (row 3) and the proof row.
-4. decision_errors counts the latched bits T_j that differ from their static value, for every
+2. VIN is then held at each level for one conversion at 50 kS/s. The run opens with one conversion
+   at 0 V that no figure reads, because the state before the first edge is a leakage balance (R23).
+3. The decision levels follow: T[k] + 0.25 LSB for k = 1..15 in rising order, then T[k] - 0.25 LSB
+   for k = 15..1 in falling order, so every comparator decides at 0.25 LSB from the opposite state
+   in both directions (R11, R12). Where the level before a test lies less than 0.25 LSB on the far
+   side of the tested trip, a set-up conversion at T[k] - 0.5 LSB (rising) or T[k] + 0.5 LSB
+   (falling) comes first (R23).
+4. The supply levels come last (R25, R31). Each form names its own lists, given below.
+5. decision_errors counts the latched bits T_j that differ from their static value, for every
    comparator j at a level 0.25 LSB or more from its own static trip. T[k] +/- 0.25 LSB counts for
    comparator k by construction, never by a floating-point distance, so a narrow code cannot drop its
-   neighbours' levels (R16).
-5. The transient uses Gear integration with reltol 1e-4. In the study "Hold and clocked trip of
-   cmp_tap08" the trapezoidal rule, and Gear at the default reltol, stopped with "timestep too small"
-   at the footer node when EVAL rises.
+   neighbours' levels (R16). The post also prints decision_margin_ns, the least time over the tested
+   comparators from the sharpener output crossing VDD/2 to LAT falling (R27).
+6. The transient uses Gear integration with reltol 1e-4 and KLU (R26). In the study "Hold and
+   clocked trip of cmp_tap08" the trapezoidal rule, and Gear at the default reltol, stopped with
+   "timestep too small" at the footer node when EVAL rises.
+7. Convergence capacitors go only on the slices' inner stack nodes, never on the sequencer's timing
+   nodes, LAT, EVAL or the register clocks (R30). Where cshunt cannot be avoided, runs at the judged
+   value c and at 2c extrapolate each tested comparator's margin to no added capacitance
+   (2 m(c) - m(2c)), and a margin below zero counts as a decision error. One more run at twice the
+   judged value gives the share of iavg_ua and t_valid_us that the added capacitance takes, held
+   against a hand calculation (R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - corners
+     - levels
+     - conversions
+   * - every point of the long form
+     - every k in both directions, the 16 code centres (codes 0 and 15 at T[1] - 0.5 LSB and
+       T[15] + 0.5 LSB) and the 15 static trips
+     - 62 to 77
+   * - tt (short form)
+     - every k in both directions and the static trips of taps 1, 8 and 15
+     - 34 to 36
+   * - ss_hot_low, sf_cold_low, fs_hot_high (short form)
+     - taps 1, 8 and 15 in both directions and their static trips
+     - 10 to 12
+   * - tt_hot_high, ff_cold_high (short form)
+     - the opening conversion and the static trips of taps 1, 8 and 15
+     - 4

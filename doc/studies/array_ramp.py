@@ -91,7 +91,7 @@ def array_run(point):
     cost["wall_s"] = time.monotonic() - start
     figures = None
     if stop is None:
-        figures = measure.transfer(folder / "transfer.dat")
+        figures = measure.transfer(folder / "transfer.dat", ROOT / "designs" / "q4" / "sizes.yaml")
     return stop, cost, figures
 
 

@@ -1,4 +1,5 @@
-"""Hold and clocked trip of cmp_tap08 (slice08 without its latch), schematic: review cases S1 and S2.
+"""Hold and clocked trip of cmp_tap08 (slice08 without its latch), schematic: cases S1 and S2 of the issue
+"Cases from a second review of the plan".
 
     PYTHONPATH=src build/venv/bin/python doc/studies/cmp_tap08_clocked.py > doc/studies/cmp-tap08-clocked.md
 """
@@ -19,7 +20,7 @@ from torsiz import __version__, kit as kits, measure, ngspice  # noqa: E402
 SPICE = ROOT / "designs" / "q4" / "spice"
 RUNS = ROOT / "build" / "studies" / "cmp_tap08_clocked"
 JOBS = 3                      # ngspice runs at a time
-LSB = 0.0625                  # V, architecture section 2
+LSB = 0.0625                  # V, "torsiz: architecture", section 2
 STEPS = 8                     # bisection steps of d
 PERIOD = 20e-6                # s, sampling period (50 kS/s)
 T_EVAL = 0.6e-6               # s, EVAL high from the start of each period

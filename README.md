@@ -1,8 +1,8 @@
 # torsiz
 
-torsiz sizes threshold-inverter quantizers and neuron cells on IHP SG13G2 thick-oxide CMOS
-(sg13_hv_nmos, sg13_hv_pmos, 3.3 V). It renders the cells as SPICE, writes their layouts as Magic
-Tcl, and renders the benches that sign them off.
+torsiz sizes threshold-inverter quantizers on IHP SG13G2 thick-oxide CMOS (sg13_hv_nmos,
+sg13_hv_pmos, 3.3 V). It renders the cells as SPICE, writes their layouts as Magic Tcl, and renders
+the benches that sign them off. Neuron cells are planned for the next release and are not built yet.
 
 ## Set up and test
 
@@ -61,38 +61,65 @@ sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice and writes one table per corner 
 2, 4, 10 um), W (0.3, 0.5, 1, 2, 5 um), VSB (0 to 2.7 V in 0.3 V steps), VGS and VDS (0 to 3.6 V in
 50 mV steps). One ngspice run per device, corner and temperature, one per core at a time. A table
 whose header already matches the request is kept. A new tt 27 C table that misses one of three
-measured points by more than 5 % is not written, and the command exits 1. `make tables` makes the
+measured points by more than 5 % is not written, and the command exits 1. Each table is written to
+a temporary file and renamed into place, so an error part-way (a full disk, for example) leaves no
+partial table. The tables finished before the error are kept, because each is whole on its own.
+`make tables` makes the
 tt tables at -40, 27 and 85 C in build/tables. `--step`, `--w` and `--vsb` make a smaller grid.
 
     torsiz inverter --vm 1.60 --ids 2u --l 1u [--vdd 3.3] [--corner tt] [--temp 27] [--stack N] [--json]
 
 sizes one clocked inverter from the tables in build/tables: the width and stack count of the nMOS and
 pMOS (each a series stack of unit devices of length --l, with the footer and header clock switches in
-series) whose DC trip is --vm with --ids through it. It prints A0 (thesis equation 5.4), the input
-window where both output devices stay saturated (5.5), the output range there (5.3), and the trip
-predicted at the 9 (VDD, T) points of tt. It never calls ngspice. With `--cell NAME --tap K -o SIZES`
-it also writes a sizes file of one comparator. A request the kit cannot meet exits 2, naming the least
-current at that length and the least length for that current.
+series) whose DC trip is --vm with --ids through it. It prints A0 (equation 5.4 of the thesis
+"High-Speed Low-Voltage CMOS Flash Analog-to-Digital Converter for Wideband Communication
+System-on-a-Chip", section 5.2), the input window where both output devices stay saturated (5.5),
+the output range there (5.3), and the trip predicted at the 9 (VDD, T) points of tt. It never calls
+ngspice. With `--cell NAME --tap K -o SIZES` it also writes a sizes file of one comparator. A
+request the kit cannot meet exits 2, naming the least current at that length and the least length
+for that current.
 
     torsiz render SIZES -o DIR
 
 writes DIR/spice/CELL.spice for every cell of the sizes file and DIR/benches/*.sp for every comparator
 or slice: the DC trip, the current of the quantization inverter at its trip and the supply current
 with the clocks low; for a slice also the hold of its latch, and the latch's own hold current.
+DIR/spice and DIR/benches are replaced whole: render writes the new folders beside them and swaps
+them in only once every file is written, so an error part-way (a full disk, for example) leaves DIR
+as it was. Other files in DIR are kept.
 
     torsiz layout SIZES -o DIR
 
 writes DIR/layout/CELL.tcl, the Magic Tcl of every cell. Run from the project's root, each script
-writes build/mag/CELL.mag and build/gds/CELL.gds (`make` runs them: inverters and the latch first,
-then the slices, then the strip of two slices, slice_pair).
+writes build/mag/CELL.mag and build/gds/CELL.gds. `make` runs them in this order, each cell after
+the cells whose .mag it reads: the quantization inverters and sharpeners, the latch, the slices,
+slice_pair, array15, then the encoder's inverter, xor2 and register. DIR/layout is replaced whole
+in the same way as render's folders.
 
 Every command refuses a supply outside 3.0 to 3.6 V (the thick oxide's 3.3 V +/- 10 %) and a
 temperature outside -40 to 125 C (the models' range) with exit 2: `char --temps`, `inverter --vdd`
 and `--temp`, and a sizes file's target or predictions. Both ends are accepted. The kit file
 (src/torsiz/kits/ihp-sg13g2.yaml) names the kit documents that give the ranges.
 
+Tables are made and named at whole degrees, so `char --temps` and `inverter --temp` refuse a
+temperature such as 27.4 C with exit 2. `char --step` must divide the 0 to 3.6 V sweep and lie
+between 10 mV and 3.6 V, because a finer step makes tables of several gigabytes. `--ids` must be
+above 0, and `inverter --tap` must be 1 or more when `-o` writes a sizes file. A negative value may
+follow its option after a space (`--ids -2u`, `--fs -1:2`). It then reaches the command's own
+check, which names it.
+
 render and layout exit 0 on success and 2 on bad input (a missing file, garbled YAML, an unknown kit, a size outside
 the kit's model range), with one line naming the input and what is wrong, and leave no output file.
+An -o folder that cannot be written counts as bad input too, whether it is read-only, lies below a
+file or is itself a file.
+A target current must be above 0 and a target corner must be one the kit names. A cell may not take
+a name that torsiz gives a cell of its own (CELL_inv, CELL_shp, latch, slice_pair, array15 and the
+other array names, and the encoder's inverter, xor2, register and encoder), and two slices may not
+share a tap. A sizes file with a flash block must hold the request as flash writes it: bits from 2
+to 6, a full scale LO below HI within the supply, lsb_v equal to (HI - LO) / 2^bits within 1 uV, a
+current above 0 and a unit length within the kit's range. It must also hold exactly one slice at
+each tap from 1 to 2^bits - 1, each with its solved figures and its predictions at all 9 (VDD, T)
+points of tt, so a file cut short is refused.
 
     torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u [--l 1u] [--tables build/tables] -o SIZES
 
@@ -102,20 +129,25 @@ so that its own DC trip is its tap with --ids through it at tt, 3.3 V, 27 C. SIZ
 (sizes, the solved trip, current, A0 and window, and the 9 predictions at the tt points), the latch
 and the provenance of every table used. --bits runs from 2 to 6; the 6-bit quantizer is the next
 release's and is not signed off. A tap that the kit cannot reach exits 2, naming the tap, its voltage
-and the least current or length that would reach it, and no sizes file is left. The 15 taps take
-about 4 s on one core (doc/budget.md).
+and the least current or length that would reach it, and no sizes file is left. When a solved trip
+at tt, 3.3 V, 27 C lies more than 0.1 LSB from its tap, or the trips do not rise with k, flash
+prints its table, exits 1 with one line naming the worst tap and writes no sizes file. In q4 the
+worst is tap 3, at 0.05 LSB. A full scale too narrow for the 5 nm width grid misses this way, for
+example `--bits 4 --fs 1.6:1.601`, whose solved trip at tap 1 lies 18.6 LSB from the tap. The 15 taps take
+about 4 s on one core ("Budget", section "torsiz flash and torsiz inverter").
 
-The other commands of the plan (verify, neuron) are not built yet; each stands on signoff/pending.
+The other commands in section 1 of "torsiz: architecture" (verify, neuron) are not built yet, and
+each stands on signoff/pending.
 
 ## The slices of q4
 
 Sizes: `torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u --l 1u` (the Makefile). The sizes file and the
 rendered views are committed in designs/q4 (sizes.yaml, spice, benches, layout) and the sign-off
 configuration in signoff/slices.toml (written by signoff/slices.py). `make designs` makes both, and
-signoff's rebuilt check holds them equal to a fresh build. The datasheet is doc/slices.md. Slice 8
-replaces cmp_tap08, the first comparator of tap 8, whose figures that still hold are kept in the study
-"Tap 8 over 45 PVT points". tests/cases/cmp_tap08.yaml, the sizes of the study "Sizing of cmp_tap08",
-stays as the unit tests' input.
+signoff's rebuilt check holds them equal to a fresh build. The datasheet is "q4 comparator slices:
+datasheet". Slice 8 replaces cmp_tap08, the first comparator of tap 8, whose figures that still hold
+are kept in the study "Tap 8 over 45 PVT points". tests/cases/cmp_tap08.yaml, the sizes of the
+study "Sizing of cmp_tap08", stays as the unit tests' input.
 
 ## The array of slices
 
@@ -125,7 +157,8 @@ write it with the slices. The transfer and trips benches ramp VIN from 0 V to VD
 not stop on "timestep too small" (study "Where the array's ramp stops"); torsiz.decode turns the
 thermometer word into Gray and binary codes. signoff/array.toml holds the array's rows (missing codes,
 reversals, DNL, mismatch yield, trips against the predictions), with its own DRC, LVS and extraction of
-array15, and `make test` runs it whole. The datasheet of one run is doc/array.md.
+array15, and `make test` runs it whole. The datasheet "q4 comparator array: datasheet" holds the
+figures of one run.
 
 ## The encoder
 

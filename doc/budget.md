@@ -1,30 +1,9 @@
 # Budget
 
 Counts and seconds of the benches and sign-off runs, each with the run that made it. CI must end
-within 60 minutes, and a later machine may have only 2 cores, so every bench is planned for 60
-minutes on 2 cores: the serial chain (set-up, tables, builds, DRC, LVS and extraction before the first
-bench) plus half of the benches' core-seconds must stay under 50 minutes ("torsiz: architecture",
-section 7).
-
-## signoff run signoff/cmp.toml
-
-The configuration of cmp_tap08 was retired when slice08 replaced it; its runs stay here for the record.
-
-Runs of 2026-12-23 on the 8-core machine of this project: runs 1 to 3 at commit d896de4, the others on the tree each names.
-
-| # | run | cores (-j) | wall | group seconds printed by signoff |
-|---|---|---|---|---|
-| 1 | `signoff run signoff/cmp.toml` | 8 (default) | 31 s | drc 7, spec 30 |
-| 2 | `signoff run signoff/cmp.toml -j 2` | 2 | 100 s | drc 16, spec 99, lvs 1, pex 1 |
-| 3 | `bash .ci/run` on a clean clone, empty HOME | 8 | 41 s | pytest 2.6 s, drc 6, spec 28 |
-| 4 | `signoff run signoff/cmp.toml -j 2`, with the predict bench and the solver_swap fault (tree of the commit "torsiz inverter: thresholds from the tables") | 2 | 181 s | drc 15, spec 134, faults 47 |
-| 5 | `bash .ci/run` on a clean clone, empty HOME, held to 2 cores with `taskset -c 0,1` (tree of the commit "Sizing study: name the run's date") | 2 | 252 s in all | pytest 50 s (after make tables), drc 14, spec 92, faults 34 |
-| 6 | `signoff run signoff/cmp.toml -j 2`, with the stretch row trip_sigma (40 mismatch samples; tree of the commit "cmp: stretch row trip_sigma") | 2 | 172 s | drc 8, spec 138, faults 33 |
-
-Runs per sign-off:
-1. runs 1 to 3: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1;
-2. runs 4 and 5: as 1, and predict 9 and the fault's rebuild (make -B cmp) with its 9 predict runs;
-3. run 6 on: as 2, and 40 mismatch samples of trip.
+within 60 minutes, and a later machine may have only 2 cores, so the serial chain (set-up, tables,
+builds, DRC, LVS and extraction before the first bench) plus half of the benches' core-seconds must
+stay under 50 minutes on 2 cores ("torsiz: architecture", section 7).
 
 ## signoff run signoff/slices.toml
 
@@ -71,8 +50,8 @@ study "Lag of the array's ramp" ran the schematic ramp in 14.6 and 15.7 s.
 | 1 | `signoff run signoff/array.toml` held to cores 0 and 1 (tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI") | 2 | 571 s | drc 32 s, lvs 2 s, pex 2 s, spec 551 s | PASS |
 | 2 | the same configuration inside run 7 of "CI after the venv set-up" | 2 | | drc 13 s, lvs 9 s, pex 9 s, spec 570 s | PASS |
 
-Run 1 used at most 2 x 571 = 1,142 core-seconds, within the 1,500 the array may use (architecture section 7
-planned 1,740 for 58 ramps of 30 s). Its 58 ramps (9 transfer, 9 trips, 40 mismatch samples) average
+Run 1 used at most 2 x 571 = 1,142 core-seconds, within the 1,500 the array may use ("torsiz: architecture",
+section 7, planned 1,740 for 58 ramps of 30 s). Its 58 ramps (9 transfer, 9 trips, 40 mismatch samples) average
 about 19 s each.
 
 What was tried, each a `signoff run signoff/array.toml -j 6` (58 ramps) unless named; the capacitors are
@@ -96,7 +75,7 @@ sharpener's output or a latch node), and the study "Where the array's ramp stops
 ngspice's source. The price is lag: against a DC sweep of each slice alone, T[k] lags by 7 to 23 mV and
 Q_k by at most 4.2 mV (study "Lag of the array's ramp"), against 4.2 mV and 3.6 mV with the bench of
 item 3 and the 0.02 LSB (1.25 mV) that the lag check allows. The lag check is not met; the datasheet
-(doc/array.md) says what the lag does to its figures.
+"q4 comparator array: datasheet" says what the lag does to its figures.
 
 ## The encoder's cells
 
@@ -120,7 +99,7 @@ alone, one thread, on the same machine:
 | # | run | wall |
 |---|---|---|
 | 1 | `python3 doc/studies/cmp_tap08_sizing.py` (48 DC sweeps of 6,601 points, schematic) | 45 s |
-| 2 | `make cmp` (render, layout, Magic for two cells) | 1.1 s |
+| 2 | `make cmp` (render, layout, Magic for two cells), a target of the retired cmp_tap08 that the Makefile no longer has | 1.1 s |
 
 ## torsiz char
 
@@ -164,8 +143,9 @@ A0 within 5e-6 (tests/test_solve.py holds taps 1, 4, 8, 12 and 15 to tests/cases
 | 2 | `torsiz inverter --vm 1.6 --ids 2u --l 1u` | 8.4 s | 1.5 to 1.7 s |
 | 3 | `torsiz flash --bits 6 --fs 1.1:2.1 --ids 2u` (63 taps) | | 12.5 s |
 
-Most of the old time was the window of equation 5.5: under cProfile, 12.1 s of 15.7 s for tap 8, in
-2.7 million table reads of one device's VDS by bisection.
+Most of the old time was the window of equation 5.5 of the thesis "High-Speed Low-Voltage CMOS Flash
+Analog-to-Digital Converter for Wideband Communication System-on-a-Chip" (section 5.2). Under cProfile it
+took 12.1 s of 15.7 s for tap 8, in 2.7 million table reads of one device's VDS by bisection.
 
 ## CI after the venv set-up
 
@@ -194,3 +174,25 @@ with lock PASS (3 of 3 locked files).
 "SIGNOFF OPEN q4full (not signed off): 1 passed; open: drc, lvs, pex, spec, goals; not applicable:
 lef, rebuilt, faults". The one check that passed is lock; every open item stands on signoff/pending
 under q4full, because nothing of q4 is built yet.
+
+## Record of the retired configuration signoff/cmp.toml
+
+cmp_tap08 was signed off by its own configuration, signoff/cmp.toml, until slice08 replaced it.
+Neither that configuration nor its make targets exist any more, and its runs are kept here as a
+record.
+
+Runs of 2026-12-23 on the 8-core machine of this project: runs 1 to 3 at commit d896de4, the others on the tree each names.
+
+| # | run | cores (-j) | wall | group seconds printed by signoff |
+|---|---|---|---|---|
+| 1 | `signoff run signoff/cmp.toml` | 8 (default) | 31 s | drc 7, spec 30 |
+| 2 | `signoff run signoff/cmp.toml -j 2` | 2 | 100 s | drc 16, spec 99, lvs 1, pex 1 |
+| 3 | `bash .ci/run` on a clean clone, empty HOME | 8 | 41 s | pytest 2.6 s, drc 6, spec 28 |
+| 4 | `signoff run signoff/cmp.toml -j 2`, with the predict bench and the solver_swap fault (tree of the commit "torsiz inverter: thresholds from the tables") | 2 | 181 s | drc 15, spec 134, faults 47 |
+| 5 | `bash .ci/run` on a clean clone, empty HOME, held to 2 cores with `taskset -c 0,1` (tree of the commit "Sizing study: name the run's date") | 2 | 252 s in all | pytest 50 s (after make tables), drc 14, spec 92, faults 34 |
+| 6 | `signoff run signoff/cmp.toml -j 2`, with the stretch row trip_sigma (40 mismatch samples; tree of the commit "cmp: stretch row trip_sigma") | 2 | 172 s | drc 8, spec 138, faults 33 |
+
+Runs per sign-off:
+1. runs 1 to 3: trip 45 (5 processes x 3 supplies x 3 temperatures), itrip 1, off 1;
+2. runs 4 and 5: as 1, and predict 9 and the fault's rebuild (make -B cmp) with its 9 predict runs;
+3. run 6 on: as 2, and 40 mismatch samples of trip.
