@@ -18,10 +18,11 @@ SLICE_DC_STEP = 5e-4
 HOLD_CEILING = "10n"
 # Quasi-static ramp of the array's transfer and trips benches, VIN = VDD * x. The slow part holds the trips of
 # slice01 and slice15 at every supply, temperature and process (x = 0.33 to 0.633 in the slices' corner runs and
-# the tt predictions) with 0.02 below and 0.037 above to spare for mismatch. 1 mV a step of 1 us keeps a run
-# within 1,500 timepoints. inner_cap: bench capacitors on the slices' inner nodes, without which ngspice stops
-# on "timestep too small" (study "Where the array's ramp stops").
-ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 1.0, "lead_us": 20, "ceiling_us": 1, "inner_cap": {"xq": "10p", "xs": "10p", "latch": "3p"}}
+# the tt predictions) with 0.02 below and 0.037 above to spare for mismatch. inner_cap: bench capacitors on the
+# slices' inner nodes, without which ngspice stops on "timestep too small" (study "Where the array's ramp stops").
+# The step ceiling must stay short against the time those capacitors take to slew a flipping slice: slower ramps
+# with longer ceilings lag less but stopped in 1 to 5 of 58 runs ("Budget", section "The array of slices").
+ARRAY_RAMP = {"x_low": 0.31, "x_high": 0.67, "rate_mv_us": 0.16, "lead_us": 20, "ceiling_us": 5, "inner_cap": {"xq": "10p", "xs": "10p", "latch": "3p"}}
 
 
 def _um(value):
