@@ -810,12 +810,22 @@ def test_a_file_without_time_fails(tmp_path, at_tt, capsys, post):
 
 @pytest.mark.parametrize("post", ["transfer", "trips"])
 @pytest.mark.parametrize("row", [1, 3000])
-def test_time_standing_still_fails(tmp_path, at_tt, capsys, post, row):
+def test_time_that_falls_fails(tmp_path, at_tt, capsys, post, row):
     time, vin = BENCH_RAMP
     time = time.copy()
-    time[row] = time[row - 1]
+    time[row] = time[row - 1] - 1e-9
     code, err = run_post(post, Q4, ramp_file(tmp_path, post, IDEAL, (time, vin)), capsys)
-    assert code == 1 and len(err.strip().splitlines()) == 1 and f"time does not rise after {time[row]:.9g} s" in err
+    assert code == 1 and len(err.strip().splitlines()) == 1 and f"time falls after {time[row - 1]:.9g} s" in err
+
+
+@pytest.mark.parametrize("post", ["transfer", "trips"])
+def test_last_time_printed_twice_passes(tmp_path, at_tt, capsys, post):
+    # ngspice ends on a breakpoint a few fs after its last step, and wrdata prints both rows at the same time.
+    time, vin = BENCH_RAMP
+    time = np.append(time, time[-1])
+    vin = np.append(vin, vin[-1])
+    code, err = run_post(post, Q4, ramp_file(tmp_path, post, IDEAL, (time, vin)), capsys)
+    assert code == 0, err
 
 
 # Full scale from the sizes file

@@ -302,10 +302,11 @@ def _check_ramp(path, vin, vdd):
 
 def _ramp_rates(path, time, vin):
     """(rows that bound the spans, dVIN/dt of each span in V/s) along the ramp."""
+    # ngspice ends on a breakpoint a few fs after the last step, so the last two printed times can be equal.
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        row = int(np.flatnonzero(steps <= 0)[0])
-        raise MeasureError(f"{path}: time does not rise after {time[row]:.9g} s")
+    if np.any(steps < 0):
+        row = int(np.flatnonzero(steps < 0)[0])
+        raise MeasureError(f"{path}: time falls after {time[row]:.9g} s")
 
     bounds = [0]
     for row in range(1, len(vin)):
@@ -316,7 +317,8 @@ def _ramp_rates(path, time, vin):
     # The last span also takes the rows after its end.
     bounds[-1] = len(vin) - 1
     bounds = np.array(bounds)
-    return bounds, np.diff(vin[bounds]) / np.diff(time[bounds])
+    with np.errstate(divide="ignore"):
+        return bounds, np.diff(vin[bounds]) / np.diff(time[bounds])
 
 
 def _check_slow(path, name, row, vin, rates):
