@@ -176,8 +176,8 @@ def main():
         f"with a step ceiling of {render.ARRAY_RAMP['ceiling_us']:g} us, and carry capacitors on the slices' inner nodes,",
         "without which ngspice stops on \"timestep too small\" (study \"Where the array's ramp stops\"). A run marked",
         "\"stopped\" ended so and has no figure. The capacitors make each crossing a little late. The study \"Lag of",
-        f"the array's ramp\" ({lag_run}) holds the ramp against a DC sweep of every slice alone at three points:",
-        lag_verdict,
+        f"the array's ramp\" ({lag_run}) holds the ramp against a DC sweep of every slice alone at three points. "
+        + lag_verdict,
         "",
         "## Transitions over the corners",
         "",

@@ -255,12 +255,15 @@ failure, and low when only the planning is at stake, while a finding that did no
        architecture", section 7, is recomputed from it. Cost is cut in the ramp first (the least bench
        capacitance, a wider step ceiling away from the trips, each adopted only after the lag check),
        and corners, samples and limits never move.
-     - The transfer and trips benches of signoff/array.toml ramp at 0.02 mV/us with a 50 us step
+     - The transfer and trips benches of signoff/array.toml ramp at 0.16 mV/us with a 5 us step
        ceiling (torsiz.render.ARRAY_RAMP, tests/test_render.py,
-       test_array_ramp_from_0_to_vdd_slow_across_every_trip). The study "Lag of the array's ramp"
-       holds this ramp against a DC sweep of each slice alone on the extracted array15 at tt 3.3 V
-       27 C, ss 3.0 V -40 C and fs 3.6 V 85 C. The timing of one q4 ramp is not built yet, pieces 8
-       and 9 (q4's static rows).
+       test_array_ramp_from_0_to_vdd_slow_across_every_trip). The 0.02 mV/us ramp with a 50 us
+       ceiling costs about the same, but it stopped on "timestep too small" in 2 of 58 runs of
+       signoff/array.toml, and so did every slower ramp with a longer ceiling that was tried
+       ("Budget", section "The array of slices"). The study "Lag of the array's ramp" holds both ramps
+       against a DC sweep of each slice alone on the extracted array15 at tt 3.3 V 27 C, ss 3.0 V
+       -40 C and fs 3.6 V 85 C. The lag check stays open on signoff/pending. The timing of one q4
+       ramp is not built yet, pieces 8 and 9 (q4's static rows).
    * - R22
      - The clocked benches were to find the least cshunt that converges and then run at half that
        value, a run that stops by definition. At 20 fF on every node and about 50 swings a

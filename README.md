@@ -153,9 +153,12 @@ study "Sizing of cmp_tap08", stays as the unit tests' input.
 
 array15 places the 15 slices side by side at their pitch (5,934 um2); `torsiz render` and `torsiz layout`
 write it with the slices. The transfer and trips benches ramp VIN from 0 V to VDD
-(designs/q4/benches/array15_*.sp), with bench capacitors on the slices' inner nodes so that ngspice does
-not stop on "timestep too small" (study "Where the array's ramp stops"); torsiz.decode turns the
-thermometer word into Gray and binary codes. signoff/array.toml holds the array's rows (missing codes,
+(designs/q4/benches/array15_*.sp), at 0.16 mV/us across the taps with a 5 us step ceiling, with bench
+capacitors on the slices' inner nodes so that ngspice does not stop on "timestep too small" (study
+"Where the array's ramp stops"). Their posts read the full scale and the number of comparators from the
+sizes file, and fail when a trip lies on the fast part of the ramp. torsiz.decode turns the
+thermometer word into Gray and binary codes. The ramp lags a DC sweep by up to about 4 mV, more than
+the 1.25 mV of the lag check, which stays open on signoff/pending (study "Lag of the array's ramp"). signoff/array.toml holds the array's rows (missing codes,
 reversals, DNL, mismatch yield, trips against the predictions), with its own DRC, LVS and extraction of
 array15, and `make test` runs it whole. The datasheet "q4 comparator array: datasheet" holds the
 figures of one run.
