@@ -37,45 +37,88 @@ array15, the 15 slices side by side at their pitch, measures 5,933.6 um2 in sign
 above): 0.0059 mm2, 15 % of q4's 0.04 mm2. signoff/array.toml runs its DRC, LVS and extraction and its
 rows in CI.
 
-Counts of the transfer bench (VIN at 1 mV/us across the taps, 1 us step ceiling, Gear, trtol 1e3, itl4
-200, rshunt 1e12; bench capacitors of 10 pF on each inner stack node of the quantization inverters and
-sharpeners and 3 pF on each sharpener output and latch node, 437 in all) on the extracted array15, ngspice
-alone, one thread, from the study "Where the array's ramp stops": 1,244 to 1,253 timepoints (within
-1,500) and 3,764 to 4,866 Newton iterations at the 9 corners, every run to the end of the ramp. That study
-ran 6 ngspice runs on 4 cores beside other work, so its seconds (15 to 38 s of analysis) are high; the
-study "Lag of the array's ramp" ran the schematic ramp in 14.6 and 15.7 s.
+The transfer and trips benches ramp VIN at 0.16 mV/us across the taps (at 3.3 V, scaled with VDD) with a
+5 us step ceiling, Gear, trtol 1e3, itl4 200 and rshunt 1e12, and carry 437 bench capacitors: 10 pF on each
+inner stack node of the quantization inverters and sharpeners, 3 pF on each sharpener output and latch node.
+On the extracted array15, ngspice alone, one thread, three at a time (study "Lag of the array's ramp"): 1,512
+timepoints, 4,621 to 5,477 Newton iterations and 18.7 to 26.1 s of analysis a ramp. The plan allows 1,500
+timepoints, so the count misses by 12 and stands on signoff/pending with the lag check.
 
 | # | run | cores | wall | groups as printed | verdict |
 |---|---|---|---|---|---|
-| 1 | `signoff run signoff/array.toml` held to cores 0 and 1 (tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI") | 2 | 571 s | drc 32 s, lvs 2 s, pex 2 s, spec 551 s | PASS |
+| 1 | `signoff run signoff/array.toml` held to cores 0 and 1, the 1 mV/us ramp with a 1 us ceiling (tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI") | 2 | 571 s | drc 32 s, lvs 2 s, pex 2 s, spec 551 s | PASS |
 | 2 | the same configuration inside run 7 of "CI after the venv set-up" | 2 | | drc 13 s, lvs 9 s, pex 9 s, spec 570 s | PASS |
+| 3 | `signoff run signoff/array.toml -j 5`, 0.16 mV/us with a 5 us ceiling, on the 8-core machine beside one study (tree of the commit "Ramp posts: the last time printed twice by ngspice is no fault; time that falls is") | 5 | 335 s | drc 6 s, lvs 1 s, pex 1 s, spec 334 s, 1,592 s of CPU | PASS |
+| 4 | as 3 with `--only spec --seed 2`, alone on the machine (tree of the commit "Array datasheet from the run at 0.16 mV/us: stretch rows' misses and their cause, the lag from its study") | 8 | 209 s | spec 208 s, 1,566 s of CPU | PASS (PARTIAL with --only), no run stopped |
 
-Run 1 used at most 2 x 571 = 1,142 core-seconds, within the 1,500 the array may use ("torsiz: architecture",
-section 7, planned 1,740 for 58 ramps of 30 s). Its 58 ramps (9 transfer, 9 trips, 40 mismatch samples) average
-about 19 s each.
+Run 1 used at most 2 x 571 = 1,142 core-seconds. Run 3 used 1,592 s of CPU for its 58 ramps (9 transfer, 9
+trips, 40 mismatch samples), about 27 s a ramp, against the 1,740 that "torsiz: architecture", section 7,
+planned for 58 ramps of 30 s.
 
-What was tried, each a `signoff run signoff/array.toml -j 6` (58 ramps) unless named; the capacitors are
-given as quantization inverter / sharpener / sharpener output and latch:
+### Choosing the rate of the ramp
+
+The lag check asks that T[k] and Q_k of every slice lie within 0.02 LSB (1.25 mV) of a DC sweep of the slice
+alone, with at most 1,500 timepoints a run, and no run of the configuration may stop. Each row below is a
+`signoff run signoff/array.toml --only spec` (58 ramps) on a copy of the tree with the ramp changed as named,
+seed 1 unless named; a run cut short after N ramps is given as "of N". The lag is the largest of T and Q at
+tt 3.3 V 27 C, ss 3.0 V -40 C and fs 3.6 V 85 C, from runs of the study "Lag of the array's ramp" with the
+same decks.
+
+| rate (mV/us) | ceiling (us) | options changed | runs stopped | largest lag, T / Q (mV) | timepoints |
+|---|---|---|---|---|---|
+| 1 | 1 | none (the bench before) | 0 of 58, and 0 of 58 with seed 2 | 22.5 / 4.2 (schematic) | 1,244 |
+| 0.02 | 50 | none | 2 of 58 | 1.26 / 0.37 | 1,222 |
+| 0.02 | 50 | trtol 100 | 4 of 58 | 0.98 / 0.37 | 1,228 |
+| 0.02 | 50 | trtol 7 | 2 of 21 | 0.82 / 0.37 | 2,458 |
+| 0.02 | 50 | rshunt 1e9 | 3 of 25 | | |
+| 0.02 | 50 | rshunt 1e10 | 3 of 24 | | |
+| 0.02 | 50 | reltol 1e-4 | 3 of 15 | | |
+| 0.02 | 50 | itl4 20 | 3 of 15 | | |
+| 0.02 | 50 | KLU | 2 of 21 | | |
+| 0.02 | 50 | trapezoidal | 2 of 11 | | |
+| 0.02 | 50 | Gear of order 1 | 6 of 17 | | |
+| 0.02 | 50 | capacitors doubled | 2 of 56 | | |
+| 0.018 | 50 | rshunt 1e9 | 1 of 25 | | |
+| 0.01 | 100 | none | 5 of 58 | 0.66 / 0.20 | 1,237 |
+| 0.05 | 20 | none | 1 of 57 | | |
+| 0.1 | 10 | none | 2 of 56 | | |
+| 0.4 | 2 | none | 2 of 56 | | |
+| 0.17 | 5 | none | 1 of 51, and 1 of 51 with seed 2 | | 1,410 (planned) |
+| 0.16 | 5 | none (the committed bench) | 0 of 58, and 0 of 58 with seed 2 | 4.06 / 1.53 | 1,512 |
+
+Ramps run at the three lag points only: 0.0125 mV/us with a 70 us ceiling reached the end at all three (lag
+0.78 / 0.24 mV, 1,405 timepoints); with an 80 us ceiling it stopped at tt, and 0.01 mV/us at 90 us, 0.015
+at 60 us, 0.0165 at 50 us and 0.02 at 100 us with trtol 7 each stopped at fs.
+
+Every stop named an inner node of a slice (a stack node or a latch node). In the one stop read in detail
+(0.02 mV/us, sample 2) slice 3 was flipping and the node named was in slice 4. A flipping slice moves its inner nodes by volts, and the bench capacitors hold them only while
+the step is short against the time they take to slew: 10 pF at a few uA moves 3 V in about 15 us. With a
+ceiling near that time or longer, ngspice meets the flip in one step; when Newton fails there, the retry from
+the failed iterate (study "Where the array's ramp stops") can end on "timestep too small", in 1 to 10 % of
+the runs above whatever the options. The capacitors' lag grows with the rate times the capacitance, so at a
+ceiling short enough to be safe the lag falls only with the VIN step per timepoint: about 22 mV at 1 mV a
+step and 4 mV at 0.8 mV a step with a 5 us ceiling. The lag check would need roughly 0.25 mV a step, about
+5,000 timepoints a run. The bench keeps 0.16 mV/us with a 5 us ceiling, the slowest ramp that no run of
+either draw stopped. Note that 0.17 mV/us with the same ceiling stopped once in each draw, so the stops are
+rare here rather than ruled out, and a change to the slices can bring one back.
+
+What was tried before this piece, each a `signoff run signoff/array.toml -j 6` (58 ramps) unless named, at
+1 mV/us unless named; the capacitors are given as quantization inverter / sharpener / sharpener output and
+latch:
 1. VIN at 0.125 mV/us, 8 us ceiling, Gear, reltol 1e-4, cshunt 1e-13 F and no capacitors: 1,194 s held to
    2 cores; 5 of 18 corner runs stopped on "timestep too small"; 2,661 timepoints at tt.
 2. VIN at 1 mV/us, 1 or 2 us ceiling, in ngspice alone at tt: Gear, trapezoidal or backward Euler;
    trtol 50; abstol 1e-10; vntol 1e-4; gmin 1e-10; rshunt 1e9; cshunt 1e-15 to 1e-13 F: each stopped at or
    just before the first or second trip.
-3. The bench before this one: trtol 1e3, cshunt 1e-13 F: 3 of 9 corners and 15 of 40 mismatch samples
+3. The bench before the capacitors: trtol 1e3, cshunt 1e-13 F: 3 of 9 corners and 15 of 40 mismatch samples
    stopped. The study "Where the array's ramp stops" shows that with the PSP switch swimpact set to 0 in a
    copy of the kit's model cards no single-slice ramp stops.
 4. Capacitors on the inner nodes, no cshunt, trtol 1e3. 3 pF / 3 pF / none: 1 of 40 samples stopped;
    3 pF / 3 pF / none with cshunt 1e-14 F: 2 of 40; 10 pF / 1 pF / none: tt 3.6 V 85 C stopped; 3 pF / 3 pF /
    none with itl4 30: 3 runs stopped on latch nodes; 3 pF / 3 pF / 1 pF: 1 of 40; 10 pF / 3 pF / 3 pF: 1 of
    40, and 0 of 58 with another draw of mismatch samples (`--seed 2 --only spec`).
-5. 10 pF / 10 pF / 3 pF (the committed bench): 0 of 58 stopped, and 0 of 58 with `--seed 2 --only spec`.
+5. 10 pF / 10 pF / 3 pF (the capacitors of the bench today): 0 of 58 stopped, and 0 of 58 with `--seed 2 --only spec`.
 
-The trouble node that ngspice named at each stop was an inner node of a slice (a stack node, the
-sharpener's output or a latch node), and the study "Where the array's ramp stops" gives the reason read in
-ngspice's source. The price is lag: against a DC sweep of each slice alone, T[k] lags by 7 to 23 mV and
-Q_k by at most 4.2 mV (study "Lag of the array's ramp"), against 4.2 mV and 3.6 mV with the bench of
-item 3 and the 0.02 LSB (1.25 mV) that the lag check allows. The lag check is not met; the datasheet
-"q4 comparator array: datasheet" says what the lag does to its figures.
 
 ## The encoder's cells
 
