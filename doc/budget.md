@@ -40,9 +40,10 @@ rows in CI.
 The transfer and trips benches ramp VIN at 0.16 mV/us across the taps (at 3.3 V, scaled with VDD) with a
 5 us step ceiling, Gear, trtol 1e3, itl4 200 and rshunt 1e12, and carry 437 bench capacitors: 10 pF on each
 inner stack node of the quantization inverters and sharpeners, 3 pF on each sharpener output and latch node.
-On the extracted array15, ngspice alone, one thread, three at a time (study "Lag of the array's ramp"): 1,512
-timepoints, 4,621 to 5,477 Newton iterations and 18.7 to 26.1 s of analysis a ramp. The plan allows 1,500
-timepoints, so the count misses by 12 and stands on signoff/pending with the lag check.
+On the extracted array15, ngspice alone, one thread, six at a time (study "Where the array's ramp stops"):
+1,509 to 1,519 timepoints, 3,965 to 6,466 Newton iterations and 18.9 to 31.5 s of analysis a ramp at the 9
+corners. The plan allows 1,500 timepoints, so the count misses by up to 19 and stands on signoff/pending with
+the lag check.
 
 | # | run | cores | wall | groups as printed | verdict |
 |---|---|---|---|---|---|
@@ -84,7 +85,7 @@ same decks.
 | 0.1 | 10 | none | 2 of 56 | | |
 | 0.4 | 2 | none | 2 of 56 | | |
 | 0.17 | 5 | none | 1 of 51, and 1 of 51 with seed 2 | | 1,410 (planned) |
-| 0.16 | 5 | none (the committed bench) | 0 of 58, and 0 of 58 with seed 2 | 4.06 / 1.53 | 1,512 |
+| 0.16 | 5 | none (the committed bench) | 0 of 58, and 0 of 58 with seed 2 | 4.06 / 1.53 | 1,509 to 1,519 |
 
 Ramps run at the three lag points only: 0.0125 mV/us with a 70 us ceiling reached the end at all three (lag
 0.78 / 0.24 mV, 1,405 timepoints); with an 80 us ceiling it stopped at tt, and 0.01 mV/us at 90 us, 0.015
