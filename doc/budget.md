@@ -51,6 +51,7 @@ the lag check.
 | 2 | the same configuration inside run 7 of "CI after the venv set-up" | 2 | | drc 13 s, lvs 9 s, pex 9 s, spec 570 s | PASS |
 | 3 | `signoff run signoff/array.toml -j 5`, 0.16 mV/us with a 5 us ceiling, on the 8-core machine beside one study (tree of the commit "Ramp posts: the last time printed twice by ngspice is no fault; time that falls is") | 5 | 335 s | drc 6 s, lvs 1 s, pex 1 s, spec 334 s, 1,592 s of CPU | PASS |
 | 4 | as 3 with `--only spec --seed 2`, alone on the machine (tree of the commit "Array datasheet from the run at 0.16 mV/us: stretch rows' misses and their cause, the lag from its study") | 8 | 209 s | spec 208 s, 1,566 s of CPU | PASS (PARTIAL with --only), no run stopped |
+| 5 | `signoff run signoff/array.toml -j 8` alone on the machine, the run of the datasheet "q4 comparator array: datasheet" (tree of the commit "Studies of the array's ramp rerun at 0.16 mV/us; budget counts from them") | 8 | 209 s | drc 9 s, lvs 1 s, pex 1 s, spec 208 s, 1,542 s of CPU | PASS |
 
 Run 1 used at most 2 x 571 = 1,142 core-seconds. Run 3 used 1,592 s of CPU for its 58 ramps (9 transfer, 9
 trips, 40 mismatch samples), about 27 s a ramp, against the 1,740 that "torsiz: architecture", section 7,
