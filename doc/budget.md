@@ -209,6 +209,7 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 | 6 | as 4, on the tree of the commit "Array: where its ramp stops, its lag, its datasheet; budget of the array and its ramp" | 2 | 386 s | pytest 70.2 s (448 tests) | signoff run signoff/slices.toml with array15: SIGNOFF PASS |
 | 7 | as 4, on the tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI" | 2 | 985 s | pytest 78.2 s (449 tests) | slices.toml (spec 223 s, faults 29 s): SIGNOFF PASS; array.toml (spec 570 s): SIGNOFF PASS |
 | 8 | as 4, on the tree of the commit "Sparkle bench: 20 fF on every node and a start from 0 V; the study of the bench on the encoder's schematic" | 2 | 944 s | pytest 92.5 s (511 tests) | slices.toml with the encoder's cells (spec 210 s, faults 27 s): SIGNOFF PASS; array.toml (spec 523 s): SIGNOFF PASS |
+| 9 | as 4, on the tree of the commit "Array datasheet from a whole run on the committed tree" (the array's ramp at 0.16 mV/us with a 5 us ceiling) | 2 | 1,129 s | pytest 170.7 s (845 tests) | slices.toml (spec 202 s, faults 25 s): SIGNOFF PASS; array.toml (spec 645 s): SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
