@@ -194,7 +194,7 @@ took 12.1 s of 15.7 s for tap 8, in 2.7 million table reads of one device's VDS 
 
 ## CI after the venv set-up
 
-Runs of `bash .ci/run` on clean clones (2026-12-23, 8-core machine), each with an empty HOME and a
+Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, run 9 on 2026-12-24, 8-core machine), each with an empty HOME and a
 read-only copy of shared/ beside the clone. Runs 1 and 2 are on the commit "The two locked forms of
 q4, set-up in a venv, supply and temperature ranges, doc/ with the review table", the others on the
 commit each names. Runs held to cores 0 and 1 shared the machine with other work on cores 2 to 7.
