@@ -2,7 +2,6 @@
 A post reads what its bench wrote, prints "name = value" lines and exits 1 with one line on stderr
 when a file is missing or garbled or a level is never crossed."""
 
-import math
 import os
 import sys
 from collections import namedtuple
@@ -91,13 +90,6 @@ def trip(path):
 # Full scale of a flash sizes file
 
 FullScale = namedtuple("FullScale", "low_v high_v bits lsb_v comparators")
-# The sizes file rounds every float to 6 decimals, so its lsb_v can sit up to about 0.6 uV from the LSB of
-# its fs_v. A larger difference means the file disagrees with itself.
-LSB_ROUNDING_V = 1e-6
-
-
-def _number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def _load(sizes_path):
@@ -110,30 +102,14 @@ def _load(sizes_path):
 
 
 def full_scale(sizes, source):
-    """The full scale of a loaded flash sizes mapping, from its flash block: tap k lies at low_v + k lsb_v, with
-    lsb_v = (high - low) / 2^bits and 2^bits - 1 comparators."""
+    """The full scale of a validated sizes mapping, from its flash block: tap k lies at low_v + k lsb_v, with
+    lsb_v = (high - low) / 2^bits and 2^bits - 1 comparators. sizes.validate has checked the block itself."""
     flash = sizes.get("flash")
     if not isinstance(flash, dict):
         raise MeasureError(f"{source}: no flash block, so no full scale (flash.bits and flash.fs_v)")
-    for key in ("bits", "fs_v"):
-        if key not in flash:
-            raise MeasureError(f"{source}: the flash block has no {key}")
-
-    from .sizes import FLASH_BITS
+    low, high = flash["fs_v"]
     bits = flash["bits"]
-    if isinstance(bits, bool) or not isinstance(bits, int) or not FLASH_BITS[0] <= bits <= FLASH_BITS[1]:
-        raise MeasureError(f"{source}: flash.bits is {bits!r}, not a whole number from {FLASH_BITS[0]} to {FLASH_BITS[1]}")
-    ends = flash["fs_v"]
-    if not (isinstance(ends, list) and len(ends) == 2 and all(map(_number, ends)) and ends[0] < ends[1]):
-        raise MeasureError(f"{source}: flash.fs_v is {ends!r}, not two rising voltages [low, high]")
-
-    low, high = float(ends[0]), float(ends[1])
-    lsb = (high - low) / 2 ** bits
-    if "lsb_v" in flash:
-        written = flash["lsb_v"]
-        if not _number(written) or abs(written - lsb) > LSB_ROUNDING_V:
-            raise MeasureError(f"{source}: flash.lsb_v is {written!r}, but fs_v and bits give {lsb:.6g} V")
-    return FullScale(low, high, bits, lsb, 2 ** bits - 1)
+    return FullScale(low, high, bits, (high - low) / 2 ** bits, 2 ** bits - 1)
 
 
 def read_full_scale(sizes_path):
@@ -149,13 +125,9 @@ def _cell(sizes_path, cell_name):
     return sizes, sizes["cells"][cell_name]
 
 
-def tap_v(scale, cell, cell_name, source):
+def tap_v(scale, cell):
     """The voltage of a cell's tap on the full scale."""
-    k = cell["tap"]
-    if not 1 <= k <= scale.comparators:
-        raise MeasureError(f"{source}: {cell_name} has tap {k}, outside 1 to {scale.comparators} "
-                           f"of a {scale.bits}-bit flash")
-    return scale.low_v + k * scale.lsb_v
+    return scale.low_v + cell["tap"] * scale.lsb_v
 
 
 def slice_trip(path, sizes_path, cell_name):
@@ -164,7 +136,7 @@ def slice_trip(path, sizes_path, cell_name):
     The tap is not read from the cell's target, so that an error in flash's own tap arithmetic shows here."""
     sizes, cell = _cell(sizes_path, cell_name)
     scale = full_scale(sizes, sizes_path)
-    tap = tap_v(scale, cell, cell_name, sizes_path)
+    tap = tap_v(scale, cell)
     d = read_wrdata(path, ["v(vin)", "v(q)", "v(t)", "v(vdd)", "i(vdd)"])
     q_trip, q_index = _q_trip(d)
     t_trip, _ = crossing(d["v(vin)"], d["v(t)"], float(np.median(d["v(vdd)"])) / 2)
