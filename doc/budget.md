@@ -61,10 +61,14 @@ planned for 58 ramps of 30 s.
 
 The lag check asks that T[k] and Q_k of every slice lie within 0.02 LSB (1.25 mV) of a DC sweep of the slice
 alone, with at most 1,500 timepoints a run, and no run of the configuration may stop. Each row below is a
-`signoff run signoff/array.toml --only spec` (58 ramps) on a copy of the tree with the ramp changed as named,
-seed 1 unless named; a run cut short after N ramps is given as "of N". The lag is the largest of T and Q at
-tt 3.3 V 27 C, ss 3.0 V -40 C and fs 3.6 V 85 C, from runs of the study "Lag of the array's ramp" with the
-same decks.
+`signoff run signoff/array.toml --only spec` (58 ramps), run on 2026-12-24 on a copy of the working tree
+between the commits "Lock: the short form's conversion rows at six corners, copied from the shared lock" and
+"Array ramp: 0.16 mV/us across the taps with a 5 us step ceiling", with only the ramp changed as named, two to
+four runs at a time on the 8-core machine; seed 1 unless named, and a run cut short after N ramps is given as
+"of N". The lag is the largest of T and Q at tt 3.3 V 27 C, ss 3.0 V -40 C and fs 3.6 V 85 C, from scratch
+runs of the generator of the study "Lag of the array's ramp" with the same decks. Its DC windows centre on
+each ramp's own trips, so the committed page, whose windows centre on the committed ramp, reads the
+0.02 mV/us ramp 0.02 mV apart (1.24 mV there).
 
 | rate (mV/us) | ceiling (us) | options changed | runs stopped | largest lag, T / Q (mV) | timepoints |
 |---|---|---|---|---|---|
