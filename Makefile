@@ -20,7 +20,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 TABLES := build/tables/tt_m40C.npz build/tables/tt_27C.npz build/tables/tt_85C.npz
 TOOL := $(wildcard src/torsiz/*.py src/torsiz/layout/*.py src/torsiz/templates/*.j2 src/torsiz/kits/*.yaml)
 
-.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-array signoff-q4 clean
+.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-array signoff-encoder signoff-q4 clean
 
 all: slices
 
@@ -62,12 +62,13 @@ $(Q4)/slices.toml: $(Q4_SIZES) signoff/slices.py | $(VENV_READY)
 	$(PYTHON) signoff/slices.py $(Q4_SIZES) > $@
 
 # Magic runs the inverters and the latch first, then the slices that read their .mag, then the pair,
-# then the array; then the encoder's inverter and xor2, then the register that reads the inverter and the latch.
+# then the array; then the encoder's inverter and xor2, then the register that reads the inverter and the latch,
+# then the encoder.
 # Every script of q4 is named here, so that one torsiz layout failed to write stops the build. Only the
 # sharpeners are taken as found, because a slice has one only when its sizes give it its own.
 Q4_SLICES := $(addprefix slice,01 02 03 04 05 06 07 08 09 10 11 12 13 14 15)
 GDS_BEFORE_SHARPENERS := $(addsuffix _inv,$(Q4_SLICES))
-GDS_AFTER_SHARPENERS := latch $(Q4_SLICES) slice_pair array15 inverter xor2 register
+GDS_AFTER_SHARPENERS := latch $(Q4_SLICES) slice_pair array15 inverter xor2 register encoder
 $(Q4)/gds.done: $(Q4)/layout.done $(Q4)/render.done
 	mkdir -p build/mag build/gds build/logs
 	shopt -s nullglob; sharpeners=($(Q4)/layout/*_shp.tcl); sharpeners=("$${sharpeners[@]##*/}"); \
@@ -109,13 +110,18 @@ signoff-array: slices
 	signoff run signoff/array.toml | tee build/logs/signoff_array.txt
 	tail -n 1 build/logs/signoff_array.txt | grep -q '^SIGNOFF PASS'
 
+signoff-encoder: slices
+	mkdir -p build/logs
+	signoff run signoff/encoder.toml | tee build/logs/signoff_encoder.txt
+	tail -n 1 build/logs/signoff_encoder.txt | grep -q '^SIGNOFF PASS'
+
 # q4 is not built yet: its short form must end SIGNOFF OPEN, every open item on signoff/pending.
 signoff-q4:
 	mkdir -p build/logs
 	signoff run signoff/q4.toml | tee build/logs/signoff_q4.txt
 	tail -n 1 build/logs/signoff_q4.txt | grep -q '^SIGNOFF OPEN'
 
-test: pytest signoff-slices signoff-array signoff-q4
+test: pytest signoff-slices signoff-array signoff-encoder signoff-q4
 
 clean:
 	rm -rf build

@@ -159,27 +159,6 @@ cell = "{name}"
 about = "worst |T - its rail| / VDD over 19.4 us with EVAL and LAT low while VIN moves rail to rail"
 '''
 
-ENCODER = '''
-# The encoder's cells (drc, lvs, pex): the inverter, the exclusive OR, and the register of two latches.
-[[cell]]
-name = "inverter"
-layout = "build/gds/inverter.gds"
-schematic = "build/q4/spice/inverter.spice"
-ports = "A Y VDD VSS"
-
-[[cell]]
-name = "xor2"
-layout = "build/gds/xor2.gds"
-schematic = "build/q4/spice/xor2.spice"
-ports = "A B Y VDD VSS"
-
-[[cell]]
-name = "register"
-layout = "build/gds/register.gds"
-schematic = "build/q4/spice/register.spice"
-ports = "D CK Q VDD VSS"
-'''
-
 TAIL = '''
 # The strip of the narrowest and the widest slice side by side: the pitch tiles (drc, lvs, pex).
 [[cell]]
@@ -281,8 +260,6 @@ def main():
         out.append(SLICE.format(k=k, kk=f"{k:02d}", name=name, tap_v=low + k * lsb, low=low, high=high, bits=bits,
                                 lsb_mv=round(lsb * 1e3, 6), post=POST, sizes=SIZES, points=POINTS,
                                 ids_ua=ids_ua, i_min=round(ids_ua * 0.8, 6), i_max=round(ids_ua * 1.2, 6)))
-    if "encoder" in sizes:
-        out.append(ENCODER)
     middle = slices[len(slices) // 2][1]["tap"]
     ports = ["VIN", "EVAL", "EVALB", "LAT", "LATB", *(f"Q{k}" for k in taps), *(f"T{k}" for k in taps), "VDD", "VSS"]
     out.append(TAIL.format(fault_kk=f"{int(middle):02d}", array=f"array{len(slices)}", array_ports=" ".join(ports)))

@@ -32,7 +32,7 @@ def test_rows_of_every_slice():
     config = tomllib.loads(done.stdout)
     cells = [cell["name"] for cell in config["cell"]]
     assert cells == ["latch", "slice01_inv", "slice01", "slice02_inv", "slice02", "slice03_inv", "slice03",
-                     "inverter", "xor2", "register", "slice_pair", "array3"]
+                     "slice_pair", "array3"]
     assert config["cell"][-1]["ports"] == "VIN EVAL EVALB LAT LATB Q1 Q2 Q3 T1 T2 T3 VDD VSS"
     assert config["cell"][-1]["layout"] == "build/gds/array3.gds"
     rows = {spec["name"]: spec for spec in config["spec"]}

@@ -78,15 +78,22 @@ box 0.620um 1.950um 1.620um 2.250um
 paint metal3
 box 11.520um 2.550um 12.520um 2.850um
 paint metal3
+# D, CK and Q: their drops on to the bottom edge
+box 0.620um 0.000um 0.920um 2.250um
+paint metal2
+box 18.850um 0.000um 19.150um 0.450um
+paint metal2
+box 11.520um 0.000um 11.820um 2.850um
+paint metal2
 # ports, in this order: D CK Q VDD VSS
-box 0.620um 1.950um 0.920um 2.250um
-label D FreeSans 0.1 0 0 0 c metal3
+box 0.620um 0.000um 0.920um 0.480um
+label D FreeSans 0.1 0 0 0 c metal2
 port make
-box 1.130um 0.150um 1.430um 0.450um
-label CK FreeSans 0.1 0 0 0 c metal3
+box 18.850um 0.000um 19.150um 0.480um
+label CK FreeSans 0.1 0 0 0 c metal2
 port make
-box 11.520um 2.550um 11.820um 2.850um
-label Q FreeSans 0.1 0 0 0 c metal3
+box 11.520um 0.000um 11.820um 0.480um
+label Q FreeSans 0.1 0 0 0 c metal2
 port make
 box 0.000um 3.570um 0.360um 3.970um
 label VDD FreeSans 0.1 0 0 0 c metal1

@@ -9,7 +9,7 @@ their pins on metal3 tracks in a channel below.
 
 from .. import sizes as sz
 from . import latch as lat
-from .inverter import _Drawing, _tcl_word, check_cell_name, header_lines, open_cell_lines, save_lines
+from .inverter import _Drawing, _tcl_word, _um, check_cell_name, header_lines, open_cell_lines, save_lines
 from .latch import (ACT_ENC, CONT, LABEL, M1_END, M1_SPACE, M2_PITCH, M2_SPACE, PAD, PIN, POLY_ENC, POLY_SPACE,
                     VIA_PAD, WELL, WIRE)
 from .slice import _CHECK, _place
@@ -282,8 +282,9 @@ def register_plan(latch_sizes, inverter_sizes):
              "M": [("XM", "T"), ("XS", "D")], "D": [("XM", "D")], "Q": [("XS", "T")]}
     pins = {"XM": latch["pins"], "XS": latch["pins"], "XC": inv["pins"]}
     at = {net: [x[inst] + pins[inst][pin] for inst, pin in items] for net, items in drops.items()}
+    ports = {"D": x["XM"] + latch["pins"]["D"], "CK": x["XC"] + inv["pins"]["A"], "Q": x["XS"] + latch["pins"]["T"]}
     return {"width": x["XC"] + inv["width"], "height": base + latch["height"], "base": base, "x": x,
-            "tracks": tracks, "drops": at, "latch": latch, "inverter": inv}
+            "tracks": tracks, "drops": at, "pins": ports, "latch": latch, "inverter": inv}
 
 
 def register_tcl(cell: str, latch_cell: str, inverter_cell: str, p: dict, magdir: str = "build/mag",
@@ -312,16 +313,209 @@ def register_tcl(cell: str, latch_cell: str, inverter_cell: str, p: dict, magdir
             d.paint("metal2", x - h, p["tracks"][net] - h, x + h, base + h)
             _via2(d, x, p["tracks"][net])
     d.comment("tracks: " + " ".join(p["tracks"]))
-    boxes = {}
     for net, xs in p["drops"].items():
         x1 = min(xs) - h
         x2 = max(max(xs) + h, x1 + LOCAL_TRACK)
         yt = p["tracks"][net]
         d.paint("metal3", x1, yt - h, x2, yt + h)
-        boxes[net] = ("metal3", x1, yt - h, x1 + WIRE, yt + h)
+    d.comment("D, CK and Q: their drops on to the bottom edge")
+    boxes = {}
+    for net, x in p["pins"].items():
+        d.paint("metal2", x - h, 0, x + h, p["tracks"][net] + h)
+        boxes[net] = _pin(x)
     for net, rail in (("VDD", "vdd_rail"), ("VSS", "vss_rail")):
         boxes[net] = ("metal1", 0, base + latch[rail][0], LABEL, base + latch[rail][1])
     _ports(d, REGISTER_PORTS, boxes)
+    lines += d.lines
+    lines += save_lines(cell, magdir, gdsdir)
+    return "\n".join(lines) + "\n"
+
+
+# The encoder: two rows of cells over and under one channel, a metal3 track a net
+ENCODER_PORTS = tuple(f"T{k}" for k in range(1, 16)) + ("PG", "PB", "B3", "B2", "B1", "B0", "VDD", "VSS")
+LEFT_PORTS = tuple(f"T{k}" for k in range(1, 16)) + ("PG", "PB")
+RIGHT_PORTS = ("B3", "B2", "B1", "B0")
+TOP_ROW = ("xx5", "xx6", "xx9", "xx7", "xx8", "xx10", "xx11", "xg0", "xx2", "xx3", "xx4", "xg1", "xg2")
+BOTTOM_ROW = ("xx1", "xg3", "xx12", "xb3", "xx13", "xb2", "xx14", "xb1", "xb0")
+GATE_PINS = {"xor2": ("A", "B", "Y"), "register": ("D", "CK", "Q")}
+STRAP = 1000          # width of the VDD and VSS straps at the row ends
+SHIFT_STEP = 100      # the bottom row moves right in these steps until every column's drops can pass
+
+
+def _gate_nets(gates):
+    """{instance: (kind, {pin: net})} of the encoder's gate list."""
+    out = {}
+    for kind, inst, inputs, output in gates:
+        out[inst] = (kind, dict(zip(GATE_PINS[kind], [*inputs, output])))
+    return out
+
+
+def _row_pins(row, nets, cells, x0):
+    """[(x, net, instance)] of the pins of a row of cells abutted from x0, and {instance: x}."""
+    pins, at, x = [], {}, x0
+    for inst in row:
+        kind, by_pin = nets[inst]
+        at[inst] = x
+        for pin, net in by_pin.items():
+            pins.append((x + cells[kind]["pins"][pin], net, inst))
+        x += cells[kind]["width"]
+    return pins, at, x
+
+
+def _spaced(pins, row):
+    xs = sorted(x for x, _, _ in pins)
+    if any(b - a < M2_PITCH for a, b in zip(xs, xs[1:])):
+        raise ValueError(f"encoder: two pins of the {row} row lie closer than a metal2 pitch")
+
+
+def _order(top, bottom, nets):
+    """Track order, lowest first, so that a top pin's drop ends above any bottom drop in its column; None on a cycle."""
+    above = {net: set() for net in nets}
+    for xt, net_t, _ in top:
+        for xb, net_b, _ in bottom:
+            if net_t != net_b and abs(xt - xb) < M2_PITCH:
+                above[net_t].add(net_b)
+    order, done, busy = [], set(), set()
+
+    def visit(net):
+        if net in done:
+            return True
+        if net in busy:
+            return False
+        busy.add(net)
+        if not all(visit(low) for low in sorted(above[net], key=nets.index)):
+            return False
+        busy.discard(net)
+        done.add(net)
+        order.append(net)
+        return True
+
+    return order if all(visit(net) for net in nets) else None
+
+
+def encoder_plan(latch_sizes, inverter_sizes, xor2_sizes, gates):
+    """The encoder's floor plan in nm. GATES is torsiz.encoder.gates(). Raises ValueError, one line."""
+    register = register_plan(latch_sizes, inverter_sizes)
+    _, xor2 = xor2_geometry(xor2_sizes)
+    latch = register["latch"]
+    if xor2["height"] != latch["height"] or xor2["vdd_rail"] != latch["vdd_rail"]:
+        raise ValueError("encoder: the xor2's rows differ from the latch's; its widths must match the latch's widest devices")
+    nets = _gate_nets(gates)
+    if sorted(nets) != sorted(TOP_ROW + BOTTOM_ROW):
+        raise ValueError("encoder: the rows do not hold every gate of the encoder once")
+    cells = {"xor2": {"width": xor2["width"], "pins": xor2["pins"]},
+             "register": {"width": register["width"], "pins": register["pins"]}}
+
+    names = list(dict.fromkeys([net for inst in TOP_ROW + BOTTOM_ROW for net in nets[inst][1].values()]))
+    names = [n for n in LEFT_PORTS if n in names] + [n for n in names if n not in LEFT_PORTS + RIGHT_PORTS] \
+        + [n for n in RIGHT_PORTS if n in names]
+    x0 = STRAP + M2_PITCH
+    top, top_x, top_end = _row_pins(TOP_ROW, nets, cells, x0)
+    _spaced(top, "top")
+    for shift in range(0, xor2["width"], SHIFT_STEP):
+        bottom, bottom_x, bottom_end = _row_pins(BOTTOM_ROW, nets, cells, x0 + shift)
+        _spaced(bottom, "bottom")
+        order = _order(top, bottom, names)
+        if order is not None:
+            break
+    else:
+        raise ValueError("encoder: no shift of the bottom row lets every column's drops pass")
+
+    row_h = register["height"]
+    tracks = {net: row_h + TRACK_PITCH // 2 + TRACK_PITCH * i for i, net in enumerate(order)}
+    channel = TRACK_PITCH * len(order)
+    top_y = row_h + channel
+    strap_vss = max(top_end, bottom_end) + M2_PITCH
+    width = strap_vss + STRAP
+    lift = register["base"]
+    return {"width": width, "height": top_y + row_h, "row_h": row_h, "top_y": top_y, "lift": lift,
+            "top": top, "bottom": bottom, "top_x": top_x, "bottom_x": bottom_x, "nets": nets,
+            "tracks": tracks, "ends": (top_end, bottom_end), "x0": x0, "strap_vss": strap_vss,
+            "register": register, "xor2": xor2, "shift": bottom_x[BOTTOM_ROW[0]] - x0}
+
+
+def encoder_tcl(cell: str, xor2_cell: str, register_cell: str, p: dict, magdir: str = "build/mag",
+                gdsdir: str = "build/gds") -> str:
+    """Magic Tcl of the encoder CELL of plan P from XOR2_CELL and REGISTER_CELL; reads their .mag."""
+    for name in (cell, xor2_cell, register_cell):
+        check_cell_name(name)
+    if len({cell, xor2_cell, register_cell}) != 3:
+        raise ValueError(f"encoder {cell} needs an xor2 and a register other than itself")
+    register, xor2 = p["register"], p["xor2"]
+    kinds = {"xor2": xor2_cell, "register": register_cell}
+    heights = {"xor2": xor2["height"], "register": register["height"]}
+    what = (f"thermometer to Gray to binary encoder: {len(TOP_ROW)} cells over and {len(BOTTOM_ROW)} under a channel "
+            f"of {len(p['tracks'])} tracks; {p['width'] / 1000:.3f} x {p['height'] / 1000:.3f} um")
+    lines = header_lines(GENERATOR, cell, what)
+    lines += ["drc off", "units microns", f"addpath {_tcl_word(magdir)}", *_CHECK.splitlines()]
+    lines.append(f"torsiz_check {xor2_cell} {xor2['width']} {xor2['height']}")
+    lines.append(f"torsiz_check {register_cell} {register['width']} {register['height']}")
+    lines += open_cell_lines(cell)[2:]
+
+    d = _Drawing()
+    h = WIRE // 2
+    row_h, top_y, lift = p["row_h"], p["top_y"], p["lift"]
+    lines.append("# top row, upright: pins at its bottom edge, on the channel")
+    for inst in TOP_ROW:
+        kind = p["nets"][inst][0]
+        y = top_y if kind == "register" else top_y + lift
+        lines += _place(kinds[kind], inst, p["top_x"][inst], y)
+    lines.append("# bottom row, upside down: pins at its top edge, on the channel")
+    for inst in BOTTOM_ROW:
+        kind = p["nets"][inst][0]
+        x, y = p["bottom_x"][inst], heights[kind]
+        lines += [f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}",
+                  f"getcell {kinds[kind]} v child 0 0 parent {_um(x)} {_um(y)}", f"identify {inst}"]
+
+    d.comment("drops from the pins to their tracks")
+    for x, net, inst in p["top"]:
+        kind = p["nets"][inst][0]
+        pin_y = top_y if kind == "register" else top_y + lift
+        d.paint("metal2", x - h, p["tracks"][net] - h, x + h, pin_y + PIN)
+        _via2(d, x, p["tracks"][net])
+    for x, net, inst in p["bottom"]:
+        kind = p["nets"][inst][0]
+        pin_y = heights[kind]
+        d.paint("metal2", x - h, pin_y - PIN, x + h, p["tracks"][net] + h)
+        _via2(d, x, p["tracks"][net])
+
+    d.comment("tracks, lowest first: " + " ".join(p["tracks"]))
+    boxes = {}
+    for net, yt in p["tracks"].items():
+        xs = [x for x, n, _ in p["top"] + p["bottom"] if n == net]
+        x1, x2 = min(xs) - h, max(xs) + h
+        if net in LEFT_PORTS:
+            x1 = 0
+            boxes[net] = ("metal3", 0, yt - h, WIRE, yt + h)
+        elif net in RIGHT_PORTS:
+            x2 = p["width"]
+            boxes[net] = ("metal3", x2 - WIRE, yt - h, x2, yt + h)
+        x2 = max(x2, x1 + LOCAL_TRACK)
+        d.paint("metal3", x1, yt - h, x2, yt + h)
+        if net not in boxes:
+            d.label(net, "metal3", x1, yt - h, x1 + WIRE, yt + h)
+
+    # Rails of the two rows: VDD faces the channel in both, VSS lies on the outer edges.
+    latch = register["latch"]
+    vdd_top = (top_y + lift + latch["vdd_rail"][0], top_y + lift + latch["vdd_rail"][1])
+    vss_top = (top_y + lift + latch["vss_rail"][0], top_y + lift + latch["vss_rail"][1])
+    rows = latch["height"]
+    vdd_bottom = (rows - latch["vdd_rail"][1], rows - latch["vdd_rail"][0])
+    vss_bottom = (rows - latch["vss_rail"][1], rows - latch["vss_rail"][0])
+    x0, strap_vss = p["x0"], p["strap_vss"]
+    top_start, bottom_start = x0, x0 + p["shift"]
+    top_end, bottom_end = p["ends"]
+    d.comment("VDD: strap at the left end, across the channel, and the rails out to it")
+    d.paint("metal1", 0, vdd_bottom[0], STRAP, vdd_top[1])
+    d.paint("metal1", STRAP, vdd_top[0], top_start, vdd_top[1])
+    d.paint("metal1", STRAP, vdd_bottom[0], bottom_start, vdd_bottom[1])
+    d.comment("VSS: strap at the right end, from edge to edge, and the rails out to it")
+    d.paint("metal1", strap_vss, vss_bottom[0], strap_vss + STRAP, vss_top[1])
+    d.paint("metal1", top_end, vss_top[0], strap_vss, vss_top[1])
+    d.paint("metal1", bottom_end, vss_bottom[0], strap_vss, vss_bottom[1])
+    boxes["VDD"] = ("metal1", 0, vdd_bottom[0], STRAP, vdd_bottom[0] + LABEL)
+    boxes["VSS"] = ("metal1", strap_vss, vss_bottom[0], strap_vss + STRAP, vss_bottom[0] + LABEL)
+    _ports(d, ENCODER_PORTS, boxes)
     lines += d.lines
     lines += save_lines(cell, magdir, gdsdir)
     return "\n".join(lines) + "\n"

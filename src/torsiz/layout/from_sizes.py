@@ -4,14 +4,15 @@ from .. import sizes as sz
 from ..errors import InputError
 from .array import array_cell, array_slices, array_tcl
 from .comparator import comparator_tcl
-from .encoder import inverter_tcl as static_inverter_tcl, register_plan, register_tcl, xor2_tcl
+from .. import encoder as gates
+from .encoder import encoder_plan, encoder_tcl, inverter_tcl as static_inverter_tcl, register_plan, register_tcl, xor2_tcl
 from .inverter import inverter_tcl
 from .latch import latch_tcl
 from .slice import pair_tcl, plan, slice_tcl
 
 # Run order in Magic: CELL_inv, CELL_shp and latch first, then each comparator or slice CELL, then slice_pair,
 # then the array of every slice; the encoder's inverter and xor2, then the register that reads the inverter and
-# the latch.
+# the latch; then the encoder of xor2 and register cells.
 
 
 def files(sizes):
@@ -62,7 +63,10 @@ def _encoder(sizes):
                 f"layout/{sz.XOR_CELL}.tcl": xor2_tcl(sz.XOR_CELL, encoder[sz.XOR_CELL]),
                 f"layout/{sz.REGISTER_CELL}.tcl": register_tcl(
                     sz.REGISTER_CELL, sz.LATCH_CELL, sz.INVERTER_CELL,
-                    register_plan(sizes["latch"], encoder[sz.INVERTER_CELL]))}
+                    register_plan(sizes["latch"], encoder[sz.INVERTER_CELL])),
+                f"layout/{sz.ENCODER_CELL}.tcl": encoder_tcl(
+                    sz.ENCODER_CELL, sz.XOR_CELL, sz.REGISTER_CELL,
+                    encoder_plan(sizes["latch"], encoder[sz.INVERTER_CELL], encoder[sz.XOR_CELL], gates.gates()))}
     except ValueError as error:
         raise InputError(str(error)) from None
 

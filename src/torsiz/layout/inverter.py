@@ -160,6 +160,10 @@ class _Drawing:
         self.lines.append(f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}")
         self.lines.append(f"paint {layer}")
 
+    def label(self, name, layer, x1, y1, x2, y2):
+        self.lines.append(f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}")
+        self.lines.append(f"label {name} FreeSans 0.1 0 0 0 c {layer}")
+
     def port(self, name, layer, x1, y1, x2, y2):
         self.lines.append(f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}")
         self.lines.append(f"label {name} FreeSans 0.1 0 0 0 c {layer}")

@@ -8,7 +8,7 @@ the benches that sign them off. Neuron cells are planned for the next release an
 
 From a fresh clone, two commands do all the set-up:
 
-    make          # sizes, renders and lays out the default design, q4's 15 comparator slices, and builds their GDS
+    make          # sizes, renders and lays out the default design, q4's 15 comparator slices and its encoder, and builds their GDS
     make test     # the unit tests and the sign-off runs below
 
 Every target that needs Python first makes a virtual environment in build/venv (`python3 -m venv`)
@@ -22,7 +22,7 @@ and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
 `make test` runs, in order:
 1. `make tables`, then pytest: the unit tests, and the tables against a direct ngspice operating
    point at four points off the grid.
-2. `make slices`: sizes the 15 slices of q4 with `torsiz flash`, renders and lays them out, and
+2. `make slices`: sizes the 15 slices of q4 and the encoder with `torsiz flash`, renders and lays them out, and
    builds build/gds/*.gds in Magic (the same as `make`).
 3. `signoff run signoff/slices.toml`: DRC, LVS and extraction of every slice, its quantization
    inverter, the latch and a strip of two slices; each slice's rows on the extracted layout; and the
@@ -30,7 +30,9 @@ and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
 4. `signoff run signoff/array.toml`: DRC, LVS and extraction of array15, and q4's rows 1, 2 and 5 on
    its extracted layout at the 9 corners of q4's short form, with 40 mismatch samples. It must end in
    SIGNOFF PASS.
-5. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
+5. `signoff run signoff/encoder.toml`: DRC, LVS and extraction of the encoder and its cells, and
+   the sparkle bench on the extracted encoder. It must end in SIGNOFF PASS.
+6. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
    specification. q4 is not built yet, so it must end in SIGNOFF OPEN, with every open item on
    signoff/pending.
 
@@ -93,7 +95,7 @@ as it was. Other files in DIR are kept.
 writes DIR/layout/CELL.tcl, the Magic Tcl of every cell. Run from the project's root, each script
 writes build/mag/CELL.mag and build/gds/CELL.gds. `make` runs them in this order, each cell after
 the cells whose .mag it reads: the quantization inverters and sharpeners, the latch, the slices,
-slice_pair, array15, then the encoder's inverter, xor2 and register. DIR/layout is replaced whole
+slice_pair, array15, then the encoder's inverter, xor2 and register, then the encoder. DIR/layout is replaced whole
 in the same way as render's folders.
 
 Every command refuses a supply outside 3.0 to 3.6 V (the thick oxide's 3.3 V +/- 10 %) and a
@@ -170,7 +172,12 @@ turns it into binary through a chain of three xor2 and holds B3..B0 in a registe
 are torsiz's own: an inverter, xor2 (10 devices: input inverters, a transmission-gate mux and an
 output inverter) and a master-slave register of two slice latches and the inverter, all at the
 kit's least hv sizes. `torsiz flash` writes their sizes, `torsiz render` their netlists, the encoder's
-netlist and its sparkle bench, and `torsiz layout` the three cells; signoff/slices.toml runs their
-DRC, LVS and extraction. The encoder itself is not laid out yet, so its sparkle bench runs on the
-schematic (study "Sparkle bench of the encoder"). torsiz.decode holds the behavioural Gray and
-direct 1-of-n paths that the bench is judged against.
+netlist and its sparkle bench, and `torsiz layout` the cells and the encoder. The encoder is laid
+out as two rows of cells, the lower one upside down, on either side of a channel with one metal3
+track for each net. T1..T15, PG and PB leave the channel on its left edge and B3..B0 on its right.
+signoff/encoder.toml runs DRC, LVS and extraction of the encoder and its cells, and the sparkle bench
+on the extracted encoder at tt 3.3 V 27 C and ss 3.0 V 85 C. The bench drives every valid
+thermometer word and every word with one bubble through the registers, and holds B against the
+behavioural Gray decode in torsiz.decode, which also holds the direct 1-of-n path that the bench
+prints beside it. `make test` runs it whole, and it must end in SIGNOFF PASS. The datasheet is "q4
+encoder: datasheet".
