@@ -58,7 +58,8 @@ def test_sources_hold_each_word_for_its_cycle():
             assert levels[np.searchsorted(times, middle, side="right") - 1] == word[k - 1]
 
 
-def waves(codes, path, b_delay_ns=None, chain_delay_ns=3.0, swap_clocks=False, drop_last=False, vdd=3.3):
+def waves(codes, path, b_delay_ns=None, chain_delay_ns=3.0, swap_clocks=False, drop_last=False, vdd=3.3,
+          q_delay_ns=None):
     """An ideal sparkle.dat: PG and PB pulses, the chain settling after PG and B after PB."""
     period, edge = T["period_ns"], T["edge_ns"]
     n = len(codes)
@@ -88,9 +89,11 @@ def waves(codes, path, b_delay_ns=None, chain_delay_ns=3.0, swap_clocks=False, d
     b_delay = b_delay_ns or [3.0] * n
     b = held(codes, T["pb_ns"] + edge / 2, b_delay)
     chain = held(codes, T["pg_ns"] + edge / 2, [chain_delay_ns] * n)
+    gray = held([c ^ (c >> 1) for c in codes], T["pg_ns"] + edge / 2, q_delay_ns or [2.0] * n)
     columns = {"time": time * 1e-9, "v(pg)": pulse(pg_at), "v(pb)": pulse(pb_at),
                **{f"v(b{3 - i})": b[i] for i in range(4)},
                "v(xdut.q3)": chain[0], "v(xdut.d2)": chain[1], "v(xdut.d1)": chain[2], "v(xdut.d0)": chain[3],
+               "v(xdut.q2)": gray[1], "v(xdut.q1)": gray[2], "v(xdut.q0)": gray[3],
                "v(vdd)": np.full_like(time, vdd)}
     lines = [" ".join(columns)] + [" ".join(f"{columns[c][i]:.6e}" for c in columns) for i in range(len(time))]
     path.write_text("\n".join(lines) + "\n")
@@ -124,6 +127,16 @@ def test_latest_b_wins_in_both_orders(tmp_path, right_codes):
         assert f["t_pb_to_b_ns"] == pytest.approx(40.0, abs=2.1)
 
 
+def test_latest_gray_register_output_wins_in_both_orders(tmp_path, right_codes):
+    n = len(right_codes)
+    for slow in (5, n - 5):
+        delays = [2.0] * n
+        delays[slow] = 30.0
+        f = measure.sparkle(waves(right_codes, tmp_path / f"q{slow}.dat", q_delay_ns=delays))
+        assert f["t_pg_to_q_ns"] == pytest.approx(30.0, abs=2.1)
+        assert f["t_pg_to_chain_ns"] == pytest.approx(3.0, abs=2.1)
+
+
 def test_largest_gray_error_wins_in_both_orders():
     # two bubble words of one nearest valid word each: 3 with a one at T12, 12 with a hole at T2
     bubbles = [[int(c) for c in "111000000001000"], [int(c) for c in "101111111111000"]]
@@ -138,6 +151,7 @@ def test_largest_gray_error_wins_in_both_orders():
     ("swap", "do not take turns"),
     ("drop", "PB edges for 212 words"),
     ("column", r"no column v\(xdut\.d0\)"),
+    ("gray", r"no column v\(xdut\.q1\)"),
     ("garble", "not a number"),
     ("missing", "no such file"),
 ])
@@ -147,6 +161,8 @@ def test_bad_data_fails(tmp_path, right_codes, damage, says):
         waves(right_codes, path, swap_clocks=damage == "swap", drop_last=damage == "drop")
     if damage == "column":
         path.write_text(path.read_text().replace("v(xdut.d0)", "v(xdut.dx)", 1))
+    if damage == "gray":
+        path.write_text(path.read_text().replace("v(xdut.q1)", "v(xdut.qx)", 1))
     if damage == "garble":
         lines = path.read_text().splitlines()
         lines[1000] = lines[1000].replace("e", "x", 1)
@@ -195,4 +211,5 @@ def test_render_writes_the_sparkle_bench():
     stop = re.search(r"(?m)^tran \S+ (\d+)n 0 \S+ uic$", bench)[1]
     assert int(stop) == 212 * T["period_ns"]
     assert re.search(r"(?m)^wrdata sparkle\.dat " + re.escape(" ".join(
-        ["v(pg)", "v(pb)", *measure.SPARKLE_OUT, *measure.SPARKLE_CHAIN, "v(vdd)"])) + "$", bench)
+        ["v(pg)", "v(pb)", *measure.SPARKLE_OUT, *measure.SPARKLE_CHAIN, "v(xdut.q2)", "v(xdut.q1)", "v(xdut.q0)",
+         "v(vdd)"])) + "$", bench)

@@ -464,6 +464,8 @@ def _slice_post(argv):
 
 SPARKLE_OUT = ["v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 SPARKLE_CHAIN = ["v(xdut.q3)", "v(xdut.d2)", "v(xdut.d1)", "v(xdut.d0)"]
+SPARKLE_GRAY = ["v(xdut.q3)", "v(xdut.q2)", "v(xdut.q1)", "v(xdut.q0)"]
+SPARKLE_VECTORS = list(dict.fromkeys(["v(pg)", "v(pb)", *SPARKLE_OUT, *SPARKLE_CHAIN, *SPARKLE_GRAY, "v(vdd)"]))
 
 
 def _rises(time, y, level):
@@ -495,9 +497,9 @@ def sparkle_figures(outputs, words):
 
 
 def sparkle(path):
-    """B sampled before the next PG, one word a PB cycle, against the behavioural decoder; PG to the binary chain
-    settled and PB to B settled, the latest over the cycles."""
-    d = read_wrdata(path, ["time", "v(pg)", "v(pb)", *SPARKLE_OUT, *SPARKLE_CHAIN, "v(vdd)"])
+    """B sampled before the next PG, one word a PB cycle, against the behavioural decoder; PG to the Gray register's
+    outputs settled, PG to the binary chain settled and PB to B settled, the latest over the cycles."""
+    d = read_wrdata(path, ["time", *SPARKLE_VECTORS])
     time, vdd = d["time"], float(np.median(d["v(vdd)"]))
     if not vdd > 0:
         raise MeasureError(f"{path}: VDD is {vdd:g} V, not a supply")
@@ -514,6 +516,8 @@ def sparkle(path):
         bits = [float(np.interp(when, time, d[name])) >= level for name in SPARKLE_OUT]
         codes_out.append(8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
     figures = sparkle_figures(codes_out, words)
+    figures["t_pg_to_q_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_GRAY], level, a, b)
+                                        for a, b in zip(pg, samples))
     figures["t_pg_to_chain_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_CHAIN], level, a, b)
                                             for a, b in zip(pg, samples))
     figures["t_pb_to_b_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_OUT], level, a, b)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import __version__, decode, encoder, kit as kits, sizes as sz
+from . import __version__, decode, encoder, kit as kits, measure, sizes as sz
 from .layout.array import array_cell, array_slices, instance
 
 # VIN step of the DC benches, as a share of VDD: 1e-4 of 3.3 V is 0.33 mV, 10,001 points.
@@ -109,7 +109,7 @@ def _encoder(env, common, sizes, out):
     timing = encoder.SPARKLE
     out[f"benches/{sz.ENCODER_CELL}_sparkle.sp"] = env.get_template("encoder_sparkle.sp.j2").render(
         common, cell=sz.ENCODER_CELL, t=timing, sources=encoder.sparkle_sources(),
-        stop_ns=len(decode.sparkle_words()) * timing["period_ns"],
+        stop_ns=len(decode.sparkle_words()) * timing["period_ns"], vectors=measure.SPARKLE_VECTORS,
         includes=[sz.INVERTER_CELL, sz.LATCH_CELL, sz.XOR_CELL, sz.REGISTER_CELL, sz.ENCODER_CELL])
 
 
