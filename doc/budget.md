@@ -126,13 +126,65 @@ latch:
 5. 10 pF / 10 pF / 3 pF (the capacitors of the bench today): 0 of 58 stopped, and 0 of 58 with `--seed 2 --only spec`.
 
 
-## The encoder's cells
+## The encoder
 
-Areas in signoff's figures (`signoff run signoff/slices.toml -j 4` of 2026-12-23, on the working tree then
-committed as "Encoder cells: inverter, xor2 and register drawn and signed off; the encoder's netlist and sparkle bench
-rendered"): inverter 10.9 um2, xor2 29.8 um2, register 144.0 um2. The encoder's 14 xor2 and 8 registers
-hold 1,569 um2 before routing, 4 % of q4's 0.04 mm2; its own layout is not drawn yet. The register is
-large because it reuses the slices' latch, whose first inverter is 4 um long.
+Areas in signoff's figures (the run of the datasheet "q4 encoder: datasheet"): inverter 10.9 um2, xor2
+29.8 um2, latch 37.7 um2, register 147.0 um2 and the encoder 5,073 um2, 13 % of q4's 40,000 um2. The encoder
+is 133.9 um wide, a little narrower than array15 (136.2 um), so that it can sit under the array. The register
+is large because it reuses the slices' latch, whose first inverter is 4 um long.
+
+`signoff run signoff/encoder.toml` (the same run) took 457 s in its spec group: two sparkle runs of about 450 s
+each, side by side, and about 10 s of DRC, LVS and extraction. Held to 2 cores, CI pays about 460 s more for it.
+
+### Bench capacitance of the sparkle bench
+
+Runs of `signoff sim` of the sparkle bench on the extracted encoder, on the working tree then committed as
+"Encoder laid out: two rows of cells around a channel of metal3 tracks; register pins at its bottom edge; its
+own sign-off with the sparkle bench on the extracted encoder", 2026-12-24. Each deck is the committed one with
+only the change named. Delays are PG rising to the chain settled and PB rising to B settled.
+
+| cshunt | other change | corner | result | PG to chain (ns) | PB to B (ns) | wall |
+|---|---|---|---|---|---|---|
+| none | | tt | stopped at 17.0 us | | | 28 s |
+| none | itl4 100 | tt | stopped at 17.0 us | | | 31 s |
+| none | input and clock edges 20 ns | tt | stopped at 4.3 us | | | 12 s |
+| none | every input and clock through the encoder's inverter | tt | stopped at 28.0 us | | | 60 s |
+| 1 fF | | tt | ran | 5.6 | 3.0 | 321 s |
+| 1 fF | itl4 100 | tt | ran | 5.6 | 3.0 | 391 s |
+| 1 fF | every input and clock through the encoder's inverter | tt | stopped at 3.0 us | | | 11 s |
+| 5 fF | | tt | stopped at 7.0 us | | | 15 s |
+| 10 fF | | tt | stopped at 170.0 us | | | 319 s |
+| 10 fF | rshunt 1e12 | tt | stopped at 170.0 us | | | 360 s |
+| 10 fF | input and clock edges 20 ns | tt | ran | 10.5 | 5.1 | 425 s |
+| 10 fF | | ss_hot_low | ran | 16.5 | 8.4 | 405 s |
+| 20 fF | | tt | ran | 16.9 | 8.4 | 373 s |
+| 20 fF | | ss_hot_low | ran | 25.0 | 12.5 | 435 s |
+| 50 fF | | tt | ran | 34.7 | 16.4 | 488 s |
+
+Every stop was "timestep too small" at an input or clock edge. The stops do not follow the value: 1 fF ran at
+tt where 5 fF and 10 fF stopped. The bench keeps 20 fF, the least value with which no run stopped. At tt the
+delay of PG to the chain settled grows about linearly with cshunt, from 5.6 ns at 1 fF to 34.7 ns at 50 fF
+(0.59 ns a femtofarad), so without added capacitance it would be about 5 ns, against the 16.9 ns that the
+datasheet gives at 20 fF.
+
+### Crossings of the ranges
+
+The sparkle bench at 20 fF once outside CI, at points beyond the configuration's corners (same tree and
+date; `signoff sim` of a copy of signoff/encoder.toml with the corner added). The post of that tree failed on
+each, because the working tree's post then wanted the Gray register's outputs that the deck did not write, so the
+figures come from the post of the commit named above, run on each run's data. Every run ended, with no code
+error, both paths at 15 LSB, and these delays:
+
+| corner | PG to chain (ns) | PB to B (ns) | timepoints written | wall |
+|---|---|---|---|---|
+| ss 3.0 V -40 C | 18.1 | 8.6 | 49,813 | 472 s |
+| ff 3.0 V 85 C | 19.4 | 10.1 | 48,676 | 455 s |
+| sf 3.0 V -40 C | 15.5 | 7.7 | 48,973 | 446 s |
+| fs 3.0 V 85 C | 22.3 | 11.2 | 48,319 | 441 s |
+| ff 3.6 V -40 C | 11.5 | 5.6 | 49,985 | 468 s |
+
+The slowest point is ss 3.0 V 85 C (25.0 ns and 12.5 ns, the configuration's own corner), so that corner
+stays the one that the rows judge.
 
 ## Seconds per run and per point
 
