@@ -87,7 +87,8 @@ def main():
     p(f"options are `{option}`, and the run starts from 0 V (uic). ngspice stops on \"timestep too small\" at a clock")
     p(f"edge without the {cshunt * 1e15:.0f} fF that cshunt puts on every node; that load stands in for wiring that the")
     p("schematic lacks, and it is in the delays below.")
-    p("The layout of the encoder is not drawn yet, so these figures are not on an extracted netlist.\n")
+    p("These figures are on the schematic. The datasheet \"q4 encoder: datasheet\" gives the same bench on the netlist")
+    p("extracted from the layout.\n")
     p("| figure | " + " | ".join(label(pt) for pt in POINTS) + " |")
     p("|---|" + "---|" * len(POINTS))
     rows = [("code_errors", "B against the Gray decode of the word (codes wrong)", "{:.0f}"),
