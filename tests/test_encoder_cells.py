@@ -9,7 +9,7 @@ import tomllib
 import pytest
 import yaml
 
-from torsiz import encoder as gates, flash, render, sizes as sz
+from torsiz import decode, encoder as gates, flash, render, sizes as sz
 from torsiz.errors import InputError
 from torsiz.layout import encoder as enc
 from torsiz.layout import from_sizes
@@ -83,6 +83,15 @@ def test_encoder_needs_the_latch_and_its_names():
     data["cells"]["xor2"] = data["cells"].pop("slice08")
     with pytest.raises(InputError, match="the cell name 'xor2' belongs to the encoder"):
         sz.validate(data, "test")
+
+
+def test_encoder_is_refused_beside_a_flash_of_other_than_4_bits():
+    data = yaml.safe_load((CASES / "flash2.yaml").read_text())
+    data["encoder"] = copy.deepcopy(flash.ENCODER)
+    with pytest.raises(InputError) as error:
+        sz.validate(data, "flash2.yaml")
+    assert str(error.value) == "flash2.yaml: the encoder is drawn for 4 bits, and flash.bits is 2"
+    assert sz.ENCODER_BITS == decode.BITS == len(gates.GRAY_TAPS)
 
 
 def test_committed_sizes_hold_the_encoder():
@@ -216,11 +225,9 @@ def test_signoff_config_names_the_cells_as_rendered_and_drawn():
         assert cell["ports"] == ports == " ".join(port_order(scripts[f"layout/{name}.tcl"]))
 
 
-def test_slices_config_leaves_the_encoder_out(tmp_path):
-    data = yaml.safe_load((CASES / "flash2.yaml").read_text())
-    data["encoder"] = copy.deepcopy(flash.ENCODER)
-    path = tmp_path / "sizes.yaml"
-    path.write_text(yaml.safe_dump(data))
+def test_slices_config_leaves_the_encoder_out():
+    path = ROOT / "designs" / "q4" / "sizes.yaml"
+    assert "encoder" in sz.load(path)
     done = subprocess.run([sys.executable, str(ROOT / "signoff" / "slices.py"), str(path)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert not {"inverter", "xor2", "register", "encoder"} & {cell["name"] for cell in tomllib.loads(done.stdout)["cell"]}

@@ -67,6 +67,14 @@ def test_bits_at_the_limits_pass_the_check(bits, tmp_path):
     assert "tt_27C.npz: no such file" in line
 
 
+def test_encoder_only_with_4_bits(written, tmp_path):
+    assert "encoder" in yaml.safe_load(written[0].read_text())
+    out = tmp_path / "sizes.yaml"
+    done = torsiz("flash", "--bits", "2", "--fs", "1.1:2.1", "--ids", "2u", "--tables", str(TABLES), "-o", str(out))
+    assert done.returncode == 0, done.stderr
+    assert "encoder" not in yaml.safe_load(out.read_text())
+
+
 @pytest.mark.parametrize("bits", [1, 7])
 def test_bits_past_the_limits(bits, tmp_path):
     out = tmp_path / "s.yaml"

@@ -83,7 +83,7 @@ def run(kit_name, folder, bits, low, high, ids, l_um):
             "predictions": result["predictions"],
         }
 
-    return {
+    out = {
         "format": sz.FORMAT,
         "kit": kit_name,
         "generator": f"torsiz {__version__}",
@@ -93,6 +93,9 @@ def run(kit_name, folder, bits, low, high, ids, l_um):
         "encoder": copy.deepcopy(ENCODER),
         "cells": cells,
     }
+    if bits != sz.ENCODER_BITS:
+        del out["encoder"]
+    return out
 
 
 def missed_tap(data):

@@ -26,6 +26,7 @@ XOR_CELL = "xor2"
 REGISTER_CELL = "register"
 ENCODER_CELL = "encoder"
 ENCODER_CELLS = (INVERTER_CELL, XOR_CELL, REGISTER_CELL, ENCODER_CELL)
+ENCODER_BITS = 4
 XOR_PARTS = ("input", "mux", "output")
 FLASH_BITS = (2, 6)
 # Temperatures of the predictions, each at every supply of the kit
@@ -135,6 +136,9 @@ def validate(data, source="sizes"):
     if "flash" in data:
         out["flash"] = _flash(_need(data, "flash", source, dict), f"{source}: flash", kit)
         _check_flash_cells(out, source, kit)
+        if "encoder" in out and out["flash"]["bits"] != ENCODER_BITS:
+            raise InputError(f"{source}: the encoder is drawn for {ENCODER_BITS} bits, and flash.bits is "
+                             f"{out['flash']['bits']}")
 
     tabs = data.get("tables", [])
     if not isinstance(tabs, list) or not all(isinstance(t, dict) for t in tabs):

@@ -130,7 +130,9 @@ sizes the slices of a flash quantizer: the taps lie at 1.1 V + k x LSB, k = 1..1
 so that its own DC trip is its tap with --ids through it at tt, 3.3 V, 27 C. SIZES holds every slice
 (sizes, the solved trip, current, A0 and window, and the 9 predictions at the tt points), the latch
 and the provenance of every table used. --bits runs from 2 to 6; the 6-bit quantizer is the next
-release's and is not signed off. A tap that the kit cannot reach exits 2, naming the tap, its voltage
+release's and is not signed off. SIZES holds the sizes of the encoder's cells only at 4 bits, because
+the encoder that torsiz draws takes 15 thermometer bits, and a sizes file with an encoder beside a flash
+block of other than 4 bits is refused with exit 2. A tap that the kit cannot reach exits 2, naming the tap, its voltage
 and the least current or length that would reach it, and no sizes file is left. When a solved trip
 at tt, 3.3 V, 27 C lies more than 0.1 LSB from its tap, or the trips do not rise with k, flash
 prints its table, exits 1 with one line naming the worst tap and writes no sizes file. In q4 the

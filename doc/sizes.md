@@ -54,7 +54,9 @@ The latch sizes above show the form only; the values are the ones `torsiz flash`
 
 ## The encoder's cells (`torsiz flash`)
 
-`flash` also writes the sizes of the encoder's own cells under `encoder`. The inverter makes the
+At 4 bits, `flash` also writes the sizes of the encoder's own cells under `encoder`, because the encoder
+takes 15 thermometer bits. A sizes file with an encoder beside a flash block of other than 4 bits is
+refused. The inverter makes the
 register's CK-bar, xor2 has its input inverters, the transmission-gate mux and the output inverter,
 and the register is two slice latches and the inverter, so it needs the `latch` mapping above. The
 names inverter, xor2, register and encoder are taken.
