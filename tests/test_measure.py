@@ -836,6 +836,8 @@ def flash_sizes(tmp_path, bits=4, low=1.1, high=2.1, retarget=True, name="flash.
     data = yaml.safe_load(Q4.read_text())
     lsb = (high - low) / 2 ** bits
     data["flash"].update(bits=bits, fs_v=[low, high], lsb_v=lsb)
+    if bits != 4:
+        del data["encoder"]
     cells = {}
     for cell_name, cell in data["cells"].items():
         k = cell["tap"]
