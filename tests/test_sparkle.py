@@ -95,8 +95,7 @@ def waves(codes, path, b_delay_ns=None, chain_delay_ns=3.0, swap_clocks=False, d
                "v(xdut.q3)": chain[0], "v(xdut.d2)": chain[1], "v(xdut.d1)": chain[2], "v(xdut.d0)": chain[3],
                "v(xdut.q2)": gray[1], "v(xdut.q1)": gray[2], "v(xdut.q0)": gray[3],
                "v(vdd)": np.full_like(time, vdd)}
-    lines = [" ".join(columns)] + [" ".join(f"{columns[c][i]:.6e}" for c in columns) for i in range(len(time))]
-    path.write_text("\n".join(lines) + "\n")
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.6e", header=" ".join(columns), comments="")
     return path
 
 

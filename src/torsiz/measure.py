@@ -472,11 +472,15 @@ def _rises(time, y, level):
     return [at_index(time, row) for row, rising in _crossings(y, level) if rising]
 
 
-def _last_change(time, ys, level, start, stop):
-    """Time from start to the last crossing of level by any of ys in [start, stop), 0 when none crosses."""
-    times = [at_index(time, row) for y in ys for row, _ in _crossings(y, level)]
-    inside = [t for t in times if start <= t < stop]
-    return max(inside) - start if inside else 0.0
+def _latest_changes(time, ys, level, windows):
+    """For each window [start, stop), the time from start to the last crossing of level by any of ys in it, 0 when
+    none crosses."""
+    times = np.sort([at_index(time, row) for y in ys for row, _ in _crossings(y, level)])
+    out = []
+    for start, stop in windows:
+        i = int(np.searchsorted(times, stop, side="left"))
+        out.append(float(times[i - 1]) - start if i and times[i - 1] >= start else 0.0)
+    return out
 
 
 def sparkle_figures(outputs, words):
@@ -516,12 +520,10 @@ def sparkle(path):
         bits = [float(np.interp(when, time, d[name])) >= level for name in SPARKLE_OUT]
         codes_out.append(8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
     figures = sparkle_figures(codes_out, words)
-    figures["t_pg_to_q_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_GRAY], level, a, b)
-                                        for a, b in zip(pg, samples))
-    figures["t_pg_to_chain_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_CHAIN], level, a, b)
-                                            for a, b in zip(pg, samples))
-    figures["t_pb_to_b_ns"] = 1e9 * max(_last_change(time, [d[n] for n in SPARKLE_OUT], level, a, b)
-                                        for a, b in zip(pb, samples))
+    pg_windows, pb_windows = list(zip(pg, samples)), list(zip(pb, samples))
+    figures["t_pg_to_q_ns"] = 1e9 * max(_latest_changes(time, [d[n] for n in SPARKLE_GRAY], level, pg_windows))
+    figures["t_pg_to_chain_ns"] = 1e9 * max(_latest_changes(time, [d[n] for n in SPARKLE_CHAIN], level, pg_windows))
+    figures["t_pb_to_b_ns"] = 1e9 * max(_latest_changes(time, [d[n] for n in SPARKLE_OUT], level, pb_windows))
     return figures
 
 
