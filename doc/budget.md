@@ -134,7 +134,8 @@ is 133.9 um wide, a little narrower than array15 (136.2 um), so that it can sit 
 is large because it reuses the slices' latch, whose first inverter is 4 um long.
 
 `signoff run signoff/encoder.toml` (the same run) took 457 s in its spec group: two sparkle runs of about 450 s
-each, side by side, and about 10 s of DRC, LVS and extraction. Held to 2 cores, CI pays about 460 s more for it.
+each, side by side, and about 10 s of DRC, LVS and extraction. In CI run 10, held to 2 cores, its spec group took
+353 s and the whole run 1,842 s, 31 minutes against the plan's 50 (section "CI after the venv set-up").
 
 ### Bench capacitance of the sparkle bench
 
@@ -250,7 +251,7 @@ took 12.1 s of 15.7 s for tap 8, in 2.7 million table reads of one device's VDS 
 
 ## CI after the venv set-up
 
-Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, run 9 on 2026-12-24, 8-core machine), each with an empty HOME and a
+Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, runs 9 and 10 on 2026-12-24, 8-core machine), each with an empty HOME and a
 read-only copy of shared/ beside the clone. Runs 1 and 2 are on the commit "The two locked forms of
 q4, set-up in a venv, supply and temperature ranges, doc/ with the review table", the others on the
 commit each names. Runs held to cores 0 and 1 shared the machine with other work on cores 2 to 7.
@@ -266,6 +267,7 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 | 7 | as 4, on the tree of the commit "Array: bench capacitors on the slices' inner nodes let every ramp through; array's rows in CI" | 2 | 985 s | pytest 78.2 s (449 tests) | slices.toml (spec 223 s, faults 29 s): SIGNOFF PASS; array.toml (spec 570 s): SIGNOFF PASS |
 | 8 | as 4, on the tree of the commit "Sparkle bench: 20 fF on every node and a start from 0 V; the study of the bench on the encoder's schematic" | 2 | 944 s | pytest 92.5 s (511 tests) | slices.toml with the encoder's cells (spec 210 s, faults 27 s): SIGNOFF PASS; array.toml (spec 523 s): SIGNOFF PASS |
 | 9 | as 4, on the tree of the commit "Array datasheet from a whole run on the committed tree" (the array's ramp at 0.16 mV/us with a 5 us ceiling) | 2 | 1,129 s | pytest 170.7 s (845 tests) | slices.toml (spec 202 s, faults 25 s): SIGNOFF PASS; array.toml (spec 645 s): SIGNOFF PASS |
+| 10 | as 4, on the tree of the commit "Study of the sparkle bench on the schematic rerun; test sizes of other widths leave the encoder out" (the encoder laid out, with its own sign-off) | 2 | 1,842 s | pytest 284.4 s (835 tests) | slices.toml (spec 275 s, faults 33 s): SIGNOFF PASS; array.toml (spec 778 s): SIGNOFF PASS; encoder.toml (spec 353 s): SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
