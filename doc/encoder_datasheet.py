@@ -313,13 +313,13 @@ def main():
     ]
     out += [f"| {error} | {gray.count(error)} | {direct.count(error)} |" for error in sorted(set(gray) | set(direct))]
 
-    # One word by hand
+    # One word from the equations
     index = words.index([int(bit) for bit in HAND])
     t, g, b = worked["t"], worked["g"], worked["b"]
     high = [f"T{k}" for k in t if t[k]]
     out += [
         "",
-        "## One bubble word by hand",
+        "## One bubble word from the equations",
         "",
         paragraph(
             f"The word {HAND} has {', '.join(high[:-1])} and {high[-1]} high. G3 = T8 = {g[0]}, G2 = T4 ^ T12 =",
@@ -332,8 +332,8 @@ def main():
         "",
         "| | code | error (LSB) |",
         "|---|---|---|",
-        f"| hand, Gray path | {worked['code']} | {worked['gray_error']} |",
-        f"| hand, direct path | {worked['direct']} | {worked['direct_error']} |",
+        f"| equations, Gray path | {worked['code']} | {worked['gray_error']} |",
+        f"| equations, direct path | {worked['direct']} | {worked['direct_error']} |",
     ]
     for corner, label in zip(CORNERS, labels):
         code = runs[corner][0][index]

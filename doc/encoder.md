@@ -84,7 +84,7 @@ LSB for 140 of the 196 bubble words and the direct path for 105.
 | 14 | 0 | 2 |
 | 15 | 2 | 1 |
 
-## One bubble word by hand
+## One bubble word from the equations
 
 The word 111000000001000 has T1, T2, T3 and T12 high. G3 = T8 = 0, G2 = T4 ^ T12 = 1, G1 = T2 ^ T6 ^ T10 ^ T14 = 1
 and G0 = T1 ^ T3 ^ ... ^ T15 = 0, so G = 0110 and b = 0100 = 4. The nearest valid word is that of code 3, 1 bit
@@ -93,8 +93,8 @@ line and gives 12, 9 LSB off. It is word 163 of the testbench, counted from 0, a
 
 | | code | error (LSB) |
 |---|---|---|
-| hand, Gray path | 4 | 1 |
-| hand, direct path | 12 | 9 |
+| equations, Gray path | 4 | 1 |
+| equations, direct path | 12 | 9 |
 | transistors, tt, 3.3 V, 27 C | 4 | 1 |
 | transistors, ss, 3 V, 85 C | 4 | 1 |
 
