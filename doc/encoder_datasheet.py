@@ -10,7 +10,6 @@ import sys
 import textwrap
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
@@ -77,19 +76,10 @@ def codes(corner, figures):
     must give the post's own figures."""
     path = folder(corner) / "sparkle.dat"
     try:
-        data = measure.read_wrdata(path, ["time", "v(pg)", "v(pb)", *measure.SPARKLE_OUT, "v(vdd)"])
+        run = measure.sparkle_run(path)
     except MeasureError as error:
         fail(str(error))
-    time = data["time"]
-    level = float(np.median(data["v(vdd)"])) / 2
-    pg, pb = (measure._rises(time, data[name], level) for name in ("v(pg)", "v(pb)"))
-    words = decode.sparkle_words()
-    if len(pg) != len(words) or len(pb) != len(words):
-        fail(f"{path}: {len(pg)} PG and {len(pb)} PB edges for {len(words)} words")
-    out = []
-    for when in pg[1:] + [float(time[-1])]:
-        bits = [float(np.interp(when, time, data[name])) >= level for name in measure.SPARKLE_OUT]
-        out.append(8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
+    out, time, words = run.codes, run.time, decode.sparkle_words()
 
     again = measure.sparkle_figures(out, words)
     for name in CHECKED:

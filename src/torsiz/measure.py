@@ -500,9 +500,11 @@ def sparkle_figures(outputs, words):
     }
 
 
-def sparkle(path):
-    """B sampled before the next PG, one word a PB cycle, against the behavioural decoder; PG to the Gray register's
-    outputs settled, PG to the binary chain settled and PB to B settled, the latest over the cycles."""
+SparkleRun = namedtuple("SparkleRun", "data time level pg pb samples codes")
+
+
+def sparkle_run(path):
+    """The sparkle data, its PG and PB rising edges, and B sampled when the next PG rises, one code a word."""
     d = read_wrdata(path, ["time", *SPARKLE_VECTORS])
     time, vdd = d["time"], float(np.median(d["v(vdd)"]))
     if not vdd > 0:
@@ -519,7 +521,15 @@ def sparkle(path):
     for when in samples:
         bits = [float(np.interp(when, time, d[name])) >= level for name in SPARKLE_OUT]
         codes_out.append(8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
-    figures = sparkle_figures(codes_out, words)
+    return SparkleRun(d, time, level, pg, pb, samples, codes_out)
+
+
+def sparkle(path):
+    """The codes against the behavioural decoder; PG to the Gray register's outputs settled, PG to the binary chain
+    settled and PB to B settled, the latest over the cycles."""
+    run = sparkle_run(path)
+    d, time, level, pg, pb, samples = run.data, run.time, run.level, run.pg, run.pb, run.samples
+    figures = sparkle_figures(run.codes, decode.sparkle_words())
     pg_windows, pb_windows = list(zip(pg, samples)), list(zip(pb, samples))
     figures["t_pg_to_q_ns"] = 1e9 * max(_latest_changes(time, [d[n] for n in SPARKLE_GRAY], level, pg_windows))
     figures["t_pg_to_chain_ns"] = 1e9 * max(_latest_changes(time, [d[n] for n in SPARKLE_CHAIN], level, pg_windows))

@@ -14,6 +14,7 @@ from pathlib import Path
 import yaml
 
 from . import kit as kits
+from .decode import BITS
 from .errors import InputError
 
 FORMAT = 1
@@ -26,7 +27,7 @@ XOR_CELL = "xor2"
 REGISTER_CELL = "register"
 ENCODER_CELL = "encoder"
 ENCODER_CELLS = (INVERTER_CELL, XOR_CELL, REGISTER_CELL, ENCODER_CELL)
-ENCODER_BITS = 4
+ENCODER_BITS = BITS
 XOR_PARTS = ("input", "mux", "output")
 FLASH_BITS = (2, 6)
 # Temperatures of the predictions, each at every supply of the kit

@@ -9,7 +9,7 @@ their pins on metal3 tracks in a channel below.
 
 from .. import sizes as sz
 from . import latch as lat
-from .inverter import _Drawing, _tcl_word, _um, check_cell_name, header_lines, open_cell_lines, save_lines
+from .inverter import _Drawing, _tcl_word, check_cell_name, header_lines, open_cell_lines, save_lines
 from .latch import (ACT_ENC, CONT, LABEL, M1_END, M1_SPACE, M2_PITCH, M2_SPACE, PAD, PIN, POLY_ENC, POLY_SPACE,
                     VIA_PAD, WELL, WIRE)
 from .slice import _CHECK, _place
@@ -332,9 +332,9 @@ def register_tcl(cell: str, latch_cell: str, inverter_cell: str, p: dict, magdir
 
 
 # The encoder: two rows of cells over and under one channel, a metal3 track a net
-ENCODER_PORTS = tuple(f"T{k}" for k in range(1, 16)) + ("PG", "PB", "B3", "B2", "B1", "B0", "VDD", "VSS")
 LEFT_PORTS = tuple(f"T{k}" for k in range(1, 16)) + ("PG", "PB")
 RIGHT_PORTS = ("B3", "B2", "B1", "B0")
+ENCODER_PORTS = LEFT_PORTS + RIGHT_PORTS + ("VDD", "VSS")
 TOP_ROW = ("xx5", "xx6", "xx9", "xx7", "xx8", "xx10", "xx11", "xg0", "xx2", "xx3", "xx4", "xg1", "xg2")
 BOTTOM_ROW = ("xx1", "xg3", "xx12", "xb3", "xx13", "xb2", "xx14", "xb1", "xb0")
 GATE_PINS = {"xor2": ("A", "B", "Y"), "register": ("D", "CK", "Q")}
@@ -454,29 +454,24 @@ def encoder_tcl(cell: str, xor2_cell: str, register_cell: str, p: dict, magdir: 
 
     d = _Drawing()
     h = WIRE // 2
-    row_h, top_y, lift = p["row_h"], p["top_y"], p["lift"]
+    top_y, lift = p["top_y"], p["lift"]
+    # The xor2 sits level with the register's latch row, above the register's own channel.
+    top_base = {"register": top_y, "xor2": top_y + lift}
     lines.append("# top row, upright: pins at its bottom edge, on the channel")
     for inst in TOP_ROW:
         kind = p["nets"][inst][0]
-        y = top_y if kind == "register" else top_y + lift
-        lines += _place(kinds[kind], inst, p["top_x"][inst], y)
+        lines += _place(kinds[kind], inst, p["top_x"][inst], top_base[kind])
     lines.append("# bottom row, upside down: pins at its top edge, on the channel")
     for inst in BOTTOM_ROW:
         kind = p["nets"][inst][0]
-        x, y = p["bottom_x"][inst], heights[kind]
-        lines += [f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}",
-                  f"getcell {kinds[kind]} v child 0 0 parent {_um(x)} {_um(y)}", f"identify {inst}"]
+        lines += _place(kinds[kind], inst, p["bottom_x"][inst], heights[kind], upside_down=True)
 
     d.comment("drops from the pins to their tracks")
     for x, net, inst in p["top"]:
-        kind = p["nets"][inst][0]
-        pin_y = top_y if kind == "register" else top_y + lift
-        d.paint("metal2", x - h, p["tracks"][net] - h, x + h, pin_y + PIN)
+        d.paint("metal2", x - h, p["tracks"][net] - h, x + h, top_base[p["nets"][inst][0]] + PIN)
         _via2(d, x, p["tracks"][net])
     for x, net, inst in p["bottom"]:
-        kind = p["nets"][inst][0]
-        pin_y = heights[kind]
-        d.paint("metal2", x - h, pin_y - PIN, x + h, p["tracks"][net] + h)
+        d.paint("metal2", x - h, heights[p["nets"][inst][0]] - PIN, x + h, p["tracks"][net] + h)
         _via2(d, x, p["tracks"][net])
 
     d.comment("tracks, lowest first: " + " ".join(p["tracks"]))

@@ -165,8 +165,7 @@ class _Drawing:
         self.lines.append(f"label {name} FreeSans 0.1 0 0 0 c {layer}")
 
     def port(self, name, layer, x1, y1, x2, y2):
-        self.lines.append(f"box {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}")
-        self.lines.append(f"label {name} FreeSans 0.1 0 0 0 c {layer}")
+        self.label(name, layer, x1, y1, x2, y2)
         self.lines.append("port make")
 
 

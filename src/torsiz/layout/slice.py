@@ -189,9 +189,11 @@ def geometry(name, p):
     return d, facts
 
 
-def _place(cell, instance, x, y):
+def _place(cell, instance, x, y, upside_down=False):
+    """Place CELL with its origin at (x, y); upside down, it hangs below y."""
+    flip = "v " if upside_down else ""
     return [f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}",
-            f"getcell {cell} child 0 0 parent {_um(x)} {_um(y)}",
+            f"getcell {cell} {flip}child 0 0 parent {_um(x)} {_um(y)}",
             f"identify {instance}"]
 
 
