@@ -282,8 +282,7 @@ def main():
     out.append("| ngspice timepoints written | " + " | ".join(str(runs[corner][1]) for corner in CORNERS) + " |")
 
     # Paths by size of error
-    gray = [min(abs(code - near) for near in decode.nearest_codes(word))
-            for code, word in zip(base[first:], words[first:])]
+    gray = [decode.code_error(code, word) for code, word in zip(base[first:], words[first:])]
     direct = [decode.error_lsb(word, "direct") for word in words[first:]]
     others = " and ".join(CORNERS[1:])
     same = (f"The {others} run gave the same code as {CORNERS[0]} for all {len(words)} words." if differ == 0 else

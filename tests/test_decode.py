@@ -90,8 +90,20 @@ def test_error_takes_the_nearer_of_two_equally_near_words_in_both_orders():
     assert decode.error_lsb(three_or_five, "gray") == 1 and decode.error_lsb(three_or_five, "direct") == 0
 
 
+@pytest.mark.parametrize("codes", [(7, 9, 8), (9, 7, 8)])
+def test_code_error_of_either_nearest_word_in_both_orders(codes):
+    seven_or_nine = bits("111111101000000")
+    assert [decode.code_error(code, seven_or_nine) for code in codes] == [0, 0, 1]
+    assert decode.code_error(15, seven_or_nine) == 6 and decode.code_error(0, seven_or_nine) == 7
+
+
 @pytest.mark.parametrize("call, says", [
     (lambda: decode.valid(16), "0 to 15, not 16"),
+    (lambda: decode.code_error(16, word(3)), "0 to 15, not 16"),
+    (lambda: decode.code_error(-1, word(3)), "0 to 15, not -1"),
+    (lambda: decode.code_error(True, word(3)), "0 to 15, not True"),
+    (lambda: decode.code_error(3.0, word(3)), "0 to 15, not 3.0"),
+    (lambda: decode.code_error(3, word(3)[:14]), "15 bits, not 14"),
     (lambda: decode.valid(-1), "0 to 15, not -1"),
     (lambda: decode.error_lsb(word(3), "rom"), "gray or direct, not 'rom'"),
     (lambda: decode.direct(word(3)[:14]), "15 bits, not 14"),

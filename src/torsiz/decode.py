@@ -81,14 +81,20 @@ def nearest_codes(word):
     return [code for code, d in distance.items() if d == least]
 
 
+def code_error(code, word):
+    """|code - code of the nearest valid word| in LSB; where two valid words are equally near, the word may be
+    read as either, so the smaller error counts."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= WORD:
+        raise MeasureError(f"a code is a whole number from 0 to {WORD}, not {code!r}")
+    return min(abs(code - near) for near in nearest_codes(word))
+
+
 def error_lsb(word, path):
-    """|code - code of the nearest valid word| in LSB for path gray or direct; where two valid words are
-    equally near, the word may be read as either, so the smaller error counts."""
+    """code_error of the code that path gray or direct gives for a word."""
     paths = {"gray": binary, "direct": direct}
     if path not in paths:
         raise MeasureError(f"a decoder path is gray or direct, not {path!r}")
-    code = paths[path](word)
-    return min(abs(code - near) for near in nearest_codes(word))
+    return code_error(paths[path](word), word)
 
 
 def sparkle_words():

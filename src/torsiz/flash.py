@@ -83,19 +83,18 @@ def run(kit_name, folder, bits, low, high, ids, l_um):
             "predictions": result["predictions"],
         }
 
-    out = {
+    # The encoder that torsiz draws takes 15 thermometer bits.
+    encoder = {"encoder": copy.deepcopy(ENCODER)} if bits == sz.ENCODER_BITS else {}
+    return {
         "format": sz.FORMAT,
         "kit": kit_name,
         "generator": f"torsiz {__version__}",
         "flash": {"bits": bits, "fs_v": [low, high], "lsb_v": lsb, "ids_ua": ids * 1e6, "l_um": l_um},
         "tables": used,
         "latch": copy.deepcopy(LATCH),
-        "encoder": copy.deepcopy(ENCODER),
+        **encoder,
         "cells": cells,
     }
-    if bits != sz.ENCODER_BITS:
-        del out["encoder"]
-    return out
 
 
 def missed_tap(data):

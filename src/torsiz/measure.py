@@ -493,8 +493,7 @@ def sparkle_figures(outputs, words):
         raise MeasureError("no word with a bubble among the words")
     return {
         "code_errors": float(sum(code != decode.binary(word) for code, word in zip(outputs, words))),
-        "gray_error_lsb": float(max(min(abs(code - near) for near in decode.nearest_codes(word))
-                                    for code, word in bubbles)),
+        "gray_error_lsb": float(max(decode.code_error(code, word) for code, word in bubbles)),
         "direct_error_lsb": float(max(decode.error_lsb(word, "direct") for _, word in bubbles)),
         "words": float(len(words)),
     }
