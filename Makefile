@@ -20,7 +20,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 TABLES := build/tables/tt_m40C.npz build/tables/tt_27C.npz build/tables/tt_85C.npz
 TOOL := $(wildcard src/torsiz/*.py src/torsiz/layout/*.py src/torsiz/templates/*.j2 src/torsiz/kits/*.yaml)
 
-.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-array signoff-encoder signoff-q4 clean
+.PHONY: all venv tables slices rebuild-q4 designs test pytest signoff-slices signoff-array signoff-encoder signoff-sequencer \
+  signoff-q4 clean
 
 all: slices
 
@@ -63,12 +64,13 @@ $(Q4)/slices.toml: $(Q4_SIZES) signoff/slices.py | $(VENV_READY)
 
 # Magic runs the inverters and the latch first, then the slices that read their .mag, then the pair,
 # then the array; then the encoder's inverter and xor2, then the register that reads the inverter and the latch,
-# then the encoder.
+# then the encoder; then the sequencer's nand2 and delay cells, then the sequencer that reads them and the inverter.
 # Every script of q4 is named here, so that one torsiz layout failed to write stops the build. Only the
 # sharpeners are taken as found, because a slice has one only when its sizes give it its own.
 Q4_SLICES := $(addprefix slice,01 02 03 04 05 06 07 08 09 10 11 12 13 14 15)
 GDS_BEFORE_SHARPENERS := $(addsuffix _inv,$(Q4_SLICES))
-GDS_AFTER_SHARPENERS := latch $(Q4_SLICES) slice_pair array15 inverter xor2 register encoder
+GDS_AFTER_SHARPENERS := latch $(Q4_SLICES) slice_pair array15 inverter xor2 register encoder \
+  nand2 delay_lat delay_eval delay_pg delay_pb sequencer
 $(Q4)/gds.done: $(Q4)/layout.done $(Q4)/render.done
 	mkdir -p build/mag build/gds build/logs
 	shopt -s nullglob; sharpeners=($(Q4)/layout/*_shp.tcl); sharpeners=("$${sharpeners[@]##*/}"); \
@@ -115,13 +117,18 @@ signoff-encoder: slices
 	signoff run signoff/encoder.toml | tee build/logs/signoff_encoder.txt
 	tail -n 1 build/logs/signoff_encoder.txt | grep -q '^SIGNOFF PASS'
 
+signoff-sequencer: slices
+	mkdir -p build/logs
+	signoff run signoff/sequencer.toml | tee build/logs/signoff_sequencer.txt
+	tail -n 1 build/logs/signoff_sequencer.txt | grep -q '^SIGNOFF PASS'
+
 # q4 is not built yet: its short form must end SIGNOFF OPEN, every open item on signoff/pending.
 signoff-q4:
 	mkdir -p build/logs
 	signoff run signoff/q4.toml | tee build/logs/signoff_q4.txt
 	tail -n 1 build/logs/signoff_q4.txt | grep -q '^SIGNOFF OPEN'
 
-test: pytest signoff-slices signoff-array signoff-encoder signoff-q4
+test: pytest signoff-slices signoff-array signoff-encoder signoff-sequencer signoff-q4
 
 clean:
 	rm -rf build

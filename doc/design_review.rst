@@ -27,10 +27,12 @@ failure, and low when only the planning is at stake, while a finding that did no
      - high
      - t_eval = 0.6 us at tt. At every PVT point the window is longer than the slowest comparator's
        settling, and at ss, 3.0 V, 85 C the whole chain settles within 1.4 us.
-     - Not built yet, piece 7 (sequencer and its delay benches at ss 3.0 V 85 C and ff 3.6 V -40 C)
-       and piece 9 (conversion bench, rows 3 and 4). Every slice already has the clock switches that
-       the window needs, and rows off_current_01 to off_current_15 of signoff/slices.toml hold each
-       slice's supply current with EVAL and LAT low at 1 nA or less at ff, 3.6 V, 85 C.
+     - signoff/sequencer.toml, on the extracted sequencer at the 9 corners of q4's short form (ss
+       3.0 V 85 C and ff 3.6 V -40 C among them): row t_eval_tt holds the window at 540 to 660 ns at
+       tt, row window_margin holds slices 1 and 15 deciding 0.25 LSB from the opposite state before
+       LAT falls at every corner, and row clk_to_pb holds CLK to PB within 1,350 ns. Rows off_current_01
+       to off_current_15 of signoff/slices.toml hold each slice's supply current with EVAL and LAT low
+       at 1 nA or less at ff, 3.6 V, 85 C. Rows 3 and 4 on q4 wait for the conversion bench, piece 9.
    * - R2
      - At ss, 3.0 V, -40 C tap 15 settles slower than t_eval, so VIN at the code-14 centre after a
        code-15 conversion gives 15. The static transfer passes, and so does code_errors, because B is
@@ -242,8 +244,10 @@ failure, and low when only the planning is at stake, while a finding that did no
      - medium
      - flash makes no settling check. The conversion bench judges settling at every corner it runs,
        by decisions at 0.25 LSB from the opposite state.
-     - ``torsiz flash`` makes no settling check. The conversion bench that judges settling is not
-       built yet, piece 9.
+     - ``torsiz flash`` makes no settling check. The decide bench of signoff/sequencer.toml judges
+       the settling of slices 1 and 15 at the 9 corners of the short form, by decisions at 0.25 LSB
+       from the opposite state (rows window_margin and decisions). The conversion bench on q4 is
+       piece 9.
    * - R21
      - The budget priced a ramp at 30 s, while the slow ramp had been measured at 55 to 120 s on a
        machine loaded eight deep. Scaled to q4's devices, those figures put the short form at 100 to
@@ -332,8 +336,9 @@ failure, and low when only the planning is at stake, while a finding that did no
        output crossing VDD/2 to LAT falling), so the long form ranks all 45 points and the
        sequencer's margin table ranks the 9. A point with less margin joins the short form.
      - Row clocked_decisions of signoff/q4.limits.toml holds sf_cold_low and fs_hot_high beside
-       ss_hot_low, and its reason names the three taps. decision_margin_ns and the bench are not
-       built yet, piece 9, and the sequencer's margin table is piece 7.
+       ss_hot_low, and its reason names the three taps. The sequencer's margin table ranks the 9
+       corners ("q4 sequencer: datasheet", section "Decision margin, least first"), from row window_margin of
+       signoff/sequencer.toml. decision_margin_ns on q4 and the conversion bench are piece 9.
    * - R28
      - An inverter at its trip draws about 1.13 times more at ff than at tt, and 1.33 to 1.39 times
        more at ff 3.6 V -40 C than at ff 3.6 V 85 C (single-inverter runs), while the switched charge
@@ -368,8 +373,11 @@ failure, and low when only the planning is at stake, while a finding that did no
        margins are extrapolated to no added capacitance from runs at c and 2c.
      - The array's ramp benches carry explicit capacitors on the slices' inner nodes alone and none on
        a port such as EVAL or LAT (tests/test_render.py,
-       test_array_ramp_caps_every_inner_node_and_no_port). The clocked benches on q4 are not built
-       yet, piece 9.
+       test_array_ramp_caps_every_inner_node_and_no_port). The sequencer's decide bench carries 10 fF on
+       the inner stack nodes of slices 1 and 15 and none on a net of the sequencer
+       (tests/test_sequencer.py, test_decide_bench_caps_only_the_slices_inner_stack_nodes); at 20 fF
+       its least margin fell, so the judged margins lie below those of the circuit alone ("Budget",
+       section "The sequencer"). The clocked benches on q4 are piece 9.
    * - R31
      - The conversion bench's level lists were counted three ways: 16 code centres and 15 trips in
        sections 2 and 6 of the plan (62 to 77 conversions), 47 in section 7, about 34 in R26 and the

@@ -838,6 +838,7 @@ def flash_sizes(tmp_path, bits=4, low=1.1, high=2.1, retarget=True, name="flash.
     data["flash"].update(bits=bits, fs_v=[low, high], lsb_v=lsb)
     if bits != 4:
         del data["encoder"]
+        del data["sequencer"]
     cells = {}
     for cell_name, cell in data["cells"].items():
         k = cell["tap"]
@@ -857,7 +858,8 @@ def flash_sizes(tmp_path, bits=4, low=1.1, high=2.1, retarget=True, name="flash.
 
 def without_flash(tmp_path):
     data = yaml.safe_load(Q4.read_text())
-    del data["flash"]
+    # the sequencer's decide bench needs the flash block, so it goes too
+    del data["flash"], data["sequencer"]
     path = tmp_path / "noflash.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     return path

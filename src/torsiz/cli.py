@@ -36,6 +36,18 @@ def _current(text, what):
     return amps
 
 
+def _seconds(text, what):
+    word = text.strip().lower()
+    word = word[:-1] if word.endswith("s") and len(word) > 1 else word
+    try:
+        value = float(word[:-1]) * _SCALE[word[-1]] if word and word[-1] in _SCALE else float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or not value > 0:
+        raise InputError(f"{what} {text.strip()!r}: not a time above 0 such as 600n")
+    return value
+
+
 def _check_output(path, folder):
     """Refuse -o before any work when it names a file where a folder is wanted or the reverse, lies below
     a file, or lies in a read-only folder."""
@@ -86,14 +98,15 @@ def cmd_flash(args):
     if len(l_um) != 1:
         raise InputError(f"--l {args.l!r}: one unit length")
     low, high = flash.parse_fs(args.fs)
-    data = flash.run(args.kit, args.tables, args.bits, low, high, ids, l_um[0])
+    t_eval = _seconds(args.t_eval, "--t-eval")
+    data = flash.run(args.kit, args.tables, args.bits, low, high, ids, l_um[0], round(t_eval * 1e9, 6))
     missed = flash.missed_tap(data)
     if missed:
         print(flash.report(data))
         print(f"torsiz flash: {missed}, so {args.o} is not written", file=sys.stderr)
         return 1
-    words = ["--bits", str(args.bits), "--fs", args.fs, "--ids", args.ids, "--l", args.l, "--kit", args.kit,
-             "--tables", str(args.tables), "-o", str(args.o)]
+    words = ["--bits", str(args.bits), "--fs", args.fs, "--ids", args.ids, "--l", args.l, "--t-eval", args.t_eval,
+             "--kit", args.kit, "--tables", str(args.tables), "-o", str(args.o)]
     flash.write(args.o, data, "torsiz flash " + " ".join(shlex.quote(word) for word in words))
     print(flash.report(data))
     return 0
@@ -209,6 +222,8 @@ def parser():
     one.add_argument("--fs", required=True, help="full scale LO:HI in V, within the supply, e.g. 1.1:2.1")
     one.add_argument("--ids", required=True, help="current of each inverter at its trip, e.g. 2u")
     one.add_argument("--l", default="1u", help="unit length of the stacked devices (default 1u)")
+    one.add_argument("--t-eval", default="600n", help="at 4 bits: the sequencer's evaluate window at tt, the kit's "
+                                                      "supply and 27 C (default 600n)")
     one.add_argument("--kit", default="ihp-sg13g2", help="kit (default ihp-sg13g2)")
     one.add_argument("--tables", default="build/tables", help="folder of torsiz char's tables (default build/tables)")
     one.add_argument("-o", metavar="SIZES", required=True, help="the sizes file to write (not written on exit 1 or 2)")

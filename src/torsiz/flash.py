@@ -3,7 +3,7 @@
 import copy
 import math
 
-from . import __version__, inverter_cmd, kit as kits, sizes as sz, solve
+from . import __version__, inverter_cmd, kit as kits, sequencer, sizes as sz, solve
 from .errors import InputError
 from .latch import LATCH
 
@@ -58,7 +58,7 @@ def cell_name(k):
     return f"slice{k:02d}"
 
 
-def run(kit_name, folder, bits, low, high, ids, l_um):
+def run(kit_name, folder, bits, low, high, ids, l_um, t_eval_ns=sequencer.T_EVAL_NS):
     """The sizes mapping of every slice, solved at tt, the kit's supply and 27 C."""
     kit = kits.load(kit_name)
     vdd = kit.supply_v
@@ -83,8 +83,14 @@ def run(kit_name, folder, bits, low, high, ids, l_um):
             "predictions": result["predictions"],
         }
 
-    # The encoder that torsiz draws takes 15 thermometer bits.
-    encoder = {"encoder": copy.deepcopy(ENCODER)} if bits == sz.ENCODER_BITS else {}
+    # The encoder that torsiz draws takes 15 thermometer bits, and the sequencer clocks it.
+    encoder = {}
+    if bits == sz.ENCODER_BITS:
+        try:
+            timing = sequencer.run(kit, tabs["size"], vdd, t_eval_ns)
+        except InputError as error:
+            raise InputError(f"sequencer: {error}") from None
+        encoder = {"encoder": copy.deepcopy(ENCODER), "sequencer": timing}
     return {
         "format": sz.FORMAT,
         "kit": kit_name,
@@ -155,4 +161,12 @@ def report(data):
         lines.append(f"{cell['tap']:4d}  {cell['target']['vm_v']:8.4f}  {solved['vm_v']:6.4f}  {solved['ids_ua']:5.3f}"
                      f"  {q['n']['w_um']:6.3f} x {q['n']['stack']:2d}  {q['p']['w_um']:6.3f} x {q['p']['stack']:2d}"
                      f"  {solved['a0']:6.1f}  {width}")
+    if "sequencer" in data:
+        timing = data["sequencer"]
+        lines.append(f"sequencer, EVAL {timing['target']['t_eval_ns']:g} ns asked, {timing['predicted']['t_eval_ns']:.1f} ns "
+                     f"predicted; CLK to PB {timing['predicted']['clk_to_pb_ns']:.1f} ns")
+        lines.append(" delay       ramp  MIM um   MIM fF  trip V     uA  delay ns")
+        for name, delay in timing["delays"].items():
+            lines.append(f" {name:10s}  {delay['stack']:4d}  {delay['cap']['w_um']:6.2f}  {delay['cap_ff']:7.1f}  "
+                         f"{delay['trip_v']:6.4f}  {delay['ramp_ua']:5.3f}  {delay['delay_ns']:8.1f}")
     return "\n".join(lines)

@@ -20,6 +20,17 @@ class Device:
 
 
 @dataclasses.dataclass(frozen=True)
+class Mim:
+    name: str            # the kit's subcircuit name
+    carea_ff_um2: float
+    cperi_ff_um: float
+    side_um: tuple       # (least, greatest) side of one capacitor
+
+    def farads(self, w_um, l_um):
+        return (self.carea_ff_um2 * w_um * l_um + 2 * self.cperi_ff_um * (w_um + l_um)) * 1e-15
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     root: Path           # PDK_ROOT/<kit>
@@ -35,6 +46,8 @@ class Kit:
     temp_range_c: tuple      # (least, greatest) temperature of the models
     devices: dict
     grid_um: float
+    cox_ff_um2: dict = dataclasses.field(default_factory=dict)   # {"n": fF/um2, "p": fF/um2}
+    mim: "Mim | None" = None
 
     def section(self, corner):
         if corner not in self.sections:
@@ -95,4 +108,15 @@ def load(name, pdk_root=None):
         model_lib=data["model_lib"], sections=dict(data["sections"]), magicrc=root / data["magicrc"],
         supply_v=float(data["supply_v"]), supplies_v=tuple(data["supplies_v"]), temps_c=tuple(data["temps_c"]),
         supply_range_v=_range(data, "supply_range_v", path), temp_range_c=_range(data, "temp_range_c", path),
-        devices=devices, grid_um=float(data["grid_um"]))
+        devices=devices, grid_um=float(data["grid_um"]), cox_ff_um2=dict(data.get("cox_ff_um2", {})),
+        mim=_mim(data.get("mim"), path))
+
+
+def _mim(data, path):
+    if data is None:
+        return None
+    try:
+        return Mim(str(data["name"]), float(data["carea_ff_um2"]), float(data["cperi_ff_um"]),
+                   _range(data, "side_um", path))
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path}: mim is not a capacitor's name, carea_ff_um2, cperi_ff_um and side_um ({error})") from None

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import __version__, decode, encoder, kit as kits, measure, sizes as sz
+from . import __version__, decode, encoder, kit as kits, measure, sequencer, sizes as sz
 from .layout.array import array_cell, array_slices, instance
 
 # VIN step of the DC benches, as a share of VDD: 1e-4 of 3.3 V is 0.33 mV, 10,001 points.
@@ -152,7 +152,40 @@ def files(sizes, source):
         _array_benches(env, common, sizes, row, out)
     if "encoder" in sizes:
         _encoder(env, common, sizes, out)
+    if "sequencer" in sizes:
+        _sequencer(env, common, sizes, out)
     return out
+
+
+def _sequencer(env, common, sizes, out):
+    """The nand2, the four delay cells, the sequencer of them and its timing and decide benches."""
+    timing = sizes["sequencer"]
+    out[f"spice/{sz.NAND_CELL}.spice"] = env.get_template("nand2.spice.j2").render(
+        common, cell=sz.NAND_CELL, g=timing[sz.NAND_CELL])
+    for name in sz.DELAY_CELLS:
+        out[f"spice/{name}.spice"] = env.get_template("delay.spice.j2").render(
+            common, cell=name, d=timing["delays"][name], parts=timing["delay"], target=timing["target"])
+    out[f"spice/{sz.SEQUENCER_CELL}.spice"] = env.get_template("sequencer.spice.j2").render(
+        common, cell=sz.SEQUENCER_CELL, delays=sz.DELAY_CELLS, inverter=sz.INVERTER_CELL, nand=sz.NAND_CELL)
+    own = [sz.INVERTER_CELL, sz.NAND_CELL, *sz.DELAY_CELLS, sz.SEQUENCER_CELL]
+    out[f"benches/{sz.SEQUENCER_CELL}_timing.sp"] = env.get_template("sequencer_timing.sp.j2").render(
+        common, cell=sz.SEQUENCER_CELL, b=sequencer.TIMING, includes=own)
+
+    bench = dict(sequencer.DECIDE, offsets=sequencer.decide_offsets(sequencer.DECIDE, sizes["flash"]["lsb_v"]))
+    by_tap = {cell["tap"]: name for name, cell in sizes["cells"].items() if cell["kind"] == "slice"}
+    slices, includes, caps = [], [sz.LATCH_CELL], []
+    for tap in sequencer.DECIDE_TAPS:
+        name = by_tap[tap]
+        cell = sizes["cells"][name]
+        x = cell["solved"]["vm_v"] / cell["target"]["vdd_v"] if "solved" in cell else cell["target"]["vm_v"] / cell["target"]["vdd_v"]
+        span = bench["x_span"]
+        slices.append({"cell": name, "tap": tap, "x": f"{x:.5f}", "x_low": f"{x - span:.5f}", "x_high": f"{x + span:.5f}"})
+        inverters = sz.inverter_cells(name, cell)
+        for stage, inv_name in (("xq", f"{name}_inv"), ("xs", sz.sharpener_cell(name, cell))):
+            caps += [(f"x{tap}.{stage}.{node}", sequencer.DECIDE["stack_cap"]) for node in _inner_nodes(inverters[inv_name])]
+        includes += [inv for inv in sz.inverter_cells(name, cell) if inv not in includes] + [name]
+    out[f"benches/{sz.SEQUENCER_CELL}_decide.sp"] = env.get_template("sequencer_decide.sp.j2").render(
+        common, cell=sz.SEQUENCER_CELL, b=bench, slices=slices, caps=caps, includes=includes + own)
 
 
 def _array(env, common, sizes, row, out):

@@ -29,6 +29,13 @@ ENCODER_CELL = "encoder"
 ENCODER_CELLS = (INVERTER_CELL, XOR_CELL, REGISTER_CELL, ENCODER_CELL)
 ENCODER_BITS = BITS
 XOR_PARTS = ("input", "mux", "output")
+SEQUENCER_CELL = "sequencer"
+NAND_CELL = "nand2"
+DELAY_CELLS = ("delay_lat", "delay_eval", "delay_pg", "delay_pb")
+SEQUENCER_CELLS = (NAND_CELL, *DELAY_CELLS, SEQUENCER_CELL)
+DELAY_PAIRS = ("input", "detector", "output")
+SEQUENCER_TARGETS = ("t_eval_ns", "gap_ns", "pg_ns", "pb_ns", "vdd_v", "temp_c")
+DELAY_FIGURES = ("delay_ns", "ramp_ns", "cap_ff", "parasitic_ff", "trip_v", "ramp_ua")
 FLASH_BITS = (2, 6)
 # Temperatures of the predictions, each at every supply of the kit
 PREDICTION_TEMPS_C = (-40, 27, 85)
@@ -101,6 +108,67 @@ def _encoder(data, where, kit):
                        for part in XOR_PARTS}}
 
 
+def _device(data, where, kind, kit):
+    w_um = _need(data, "w_um", where, float)
+    l_um = _need(data, "l_um", where, float)
+    kit.check_size(kind, w_um, l_um, where)
+    return {"w_um": w_um, "l_um": l_um}
+
+
+def _mim_side(data, where, kit):
+    if kit.mim is None:
+        raise InputError(f"{where}: kit {kit.name} has no MIM capacitor")
+    low, high = kit.mim.side_um
+    out = {}
+    for key in ("w_um", "l_um"):
+        value = _need(data, key, where, float)
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise InputError(f"{where}.{key}: {value:g} um is outside {kit.mim.name}'s range {low:g} to {high:g} um")
+        if abs(value / kit.grid_um - round(value / kit.grid_um)) > 1e-6:
+            raise InputError(f"{where}.{key}: {value:g} um is not a multiple of the {kit.grid_um:g} um grid")
+        out[key] = value
+    return out
+
+
+def _delay(data, where, kit):
+    """One delay cell: its ramp stack of pMOS units, its MIM and the figures it was sized with."""
+    stack = _need(data, "stack", where, int)
+    if not 1 <= stack <= MAX_STACK:
+        raise InputError(f"{where}.stack: {stack} is outside 1 to {MAX_STACK}")
+    out = {"stack": stack, **_device(data, where, "p", kit), "cap": _mim_side(_need(data, "cap", where, dict), f"{where}.cap", kit)}
+    for key in DELAY_FIGURES:
+        if key in data:
+            out[key] = _need(data, key, where, float)
+    return out
+
+
+def _sequencer(data, where, kit):
+    """The sequencer: its request, the nand2, the parts that the four delay cells share, and each delay cell."""
+    target = _need(data, "target", where, dict)
+    out = {"target": {key: _need(target, key, f"{where}.target", float) for key in SEQUENCER_TARGETS}}
+    out["target"]["corner"] = _need(target, "corner", f"{where}.target", str)
+    kit.check_supply(out["target"]["vdd_v"], f"{where}.target.vdd_v:")
+    kit.check_temp(out["target"]["temp_c"], f"{where}.target.temp_c:")
+    if out["target"]["corner"] not in kit.sections:
+        raise InputError(f"{where}.target.corner: {out['target']['corner']!r} is not a corner of {kit.name} "
+                         f"({', '.join(kit.sections)})")
+    out[NAND_CELL] = _pair(_need(data, NAND_CELL, where, dict), f"{where}.{NAND_CELL}", kit)
+    shared = _need(data, "delay", where, dict)
+    out["delay"] = {part: _pair(_need(shared, part, f"{where}.delay", dict), f"{where}.delay.{part}", kit)
+                    for part in DELAY_PAIRS}
+    out["delay"]["header"] = _device(_need(shared, "header", f"{where}.delay", dict), f"{where}.delay.header", "p", kit)
+    out["delay"]["reset"] = _device(_need(shared, "reset", f"{where}.delay", dict), f"{where}.delay.reset", "n", kit)
+    delays = _need(data, "delays", where, dict)
+    if sorted(delays) != sorted(DELAY_CELLS):
+        raise InputError(f"{where}.delays: {', '.join(map(str, delays)) or 'none'}, and the sequencer has "
+                         f"{', '.join(DELAY_CELLS)}")
+    out["delays"] = {name: _delay(delays[name], f"{where}.delays.{name}", kit) for name in DELAY_CELLS}
+    if "predicted" in data:
+        predicted = _need(data, "predicted", where, dict)
+        out["predicted"] = {key: _need(predicted, key, f"{where}.predicted", float) for key in ("t_eval_ns", "clk_to_pb_ns")}
+    return out
+
+
 def validate(data, source="sizes"):
     """Check a loaded sizes mapping against the schema and the kit; return it in canonical form."""
     if not isinstance(data, dict):
@@ -126,7 +194,7 @@ def validate(data, source="sizes"):
             raise InputError(f"{where}.kind: {kind!r} is not a cell kind torsiz draws ({', '.join(KINDS)})")
         out["cells"][name] = _cell(cell, kind, where, kit)
 
-    _check_names(out["cells"], "encoder" in data, source)
+    _check_names(out["cells"], "encoder" in data, "sequencer" in data, source)
     _check_taps(out["cells"], source)
     if any(cell["kind"] == "slice" for cell in out["cells"].values()):
         out["latch"] = _latch(_need(data, "latch", source, dict), f"{source}: latch", kit)
@@ -134,6 +202,12 @@ def validate(data, source="sizes"):
         if "latch" not in out:
             raise InputError(f"{source}: the encoder's register needs the slices' latch (the top-level mapping latch)")
         out["encoder"] = _encoder(_need(data, "encoder", source, dict), f"{source}: encoder", kit)
+    if "sequencer" in data:
+        if "flash" not in data:
+            raise InputError(f"{source}: the sequencer's decide bench needs the flash block (its LSB and end taps)")
+        if "encoder" not in out:
+            raise InputError(f"{source}: the sequencer's logic uses the encoder's inverter (the top-level mapping encoder)")
+        out["sequencer"] = _sequencer(_need(data, "sequencer", source, dict), f"{source}: sequencer", kit)
     if "flash" in data:
         out["flash"] = _flash(_need(data, "flash", source, dict), f"{source}: flash", kit)
         _check_flash_cells(out, source, kit)
@@ -188,7 +262,7 @@ def _solved(data, where):
     return out
 
 
-def _generated_names(cells, encoder):
+def _generated_names(cells, encoder, sequencer=False):
     """{name: what owns it} of the cells that render and layout make on their own."""
     names = {}
     for name, cell in cells.items():
@@ -203,11 +277,13 @@ def _generated_names(cells, encoder):
         names[f"array{len(slices)}"] = "the array of slices"
     if encoder:
         names |= dict.fromkeys(ENCODER_CELLS, "the encoder")
+    if sequencer:
+        names |= dict.fromkeys(SEQUENCER_CELLS, "the sequencer")
     return names
 
 
-def _check_names(cells, encoder, source):
-    generated = _generated_names(cells, encoder)
+def _check_names(cells, encoder, sequencer, source):
+    generated = _generated_names(cells, encoder, sequencer)
     for name in cells:
         if name in generated:
             raise InputError(f"{source}: the cell name {name!r} belongs to {generated[name]}")

@@ -8,11 +8,13 @@ from .. import encoder as gates
 from .encoder import encoder_plan, encoder_tcl, inverter_tcl as static_inverter_tcl, register_plan, register_tcl, xor2_tcl
 from .inverter import inverter_tcl
 from .latch import latch_tcl
+from .sequencer import DELAY_CELLS, NAND_CELL, SEQUENCER_CELL, files as sequencer_files
 from .slice import pair_tcl, plan, slice_tcl
 
 # Run order in Magic: CELL_inv, CELL_shp and latch first, then each comparator or slice CELL, then slice_pair,
 # then the array of every slice; the encoder's inverter and xor2, then the register that reads the inverter and
-# the latch; then the encoder of xor2 and register cells.
+# the latch; then the encoder of xor2 and register cells; then the sequencer's nand2 and delay cells, and the
+# sequencer that reads them and the encoder's inverter.
 
 
 def files(sizes):
@@ -53,6 +55,8 @@ def files(sizes):
         out[f"layout/{array_cell(row)}.tcl"] = array_tcl(array_cell(row), row, floor)
     if "encoder" in sizes:
         out |= _encoder(sizes)
+    if "sequencer" in sizes:
+        out |= _sequencer(sizes)
     return out
 
 
@@ -67,6 +71,18 @@ def _encoder(sizes):
                 f"layout/{sz.ENCODER_CELL}.tcl": encoder_tcl(
                     sz.ENCODER_CELL, sz.XOR_CELL, sz.REGISTER_CELL,
                     encoder_plan(sizes["latch"], encoder[sz.INVERTER_CELL], encoder[sz.XOR_CELL], gates.gates()))}
+    except ValueError as error:
+        raise InputError(str(error)) from None
+
+
+def _sequencer(sizes):
+    if "encoder" not in sizes:
+        raise InputError("sizes: the sequencer's gates need the encoder's inverter (the top-level mapping encoder)")
+    for name in (NAND_CELL, *DELAY_CELLS, SEQUENCER_CELL):
+        if name in sizes["cells"]:
+            raise InputError(f"sizes: the cell name {name!r} belongs to the sequencer")
+    try:
+        return sequencer_files(sizes["sequencer"], sizes["encoder"][sz.INVERTER_CELL], sz.INVERTER_CELL)
     except ValueError as error:
         raise InputError(str(error)) from None
 

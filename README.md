@@ -8,7 +8,7 @@ the benches that sign them off. Neuron cells are planned for the next release an
 
 From a fresh clone, two commands do all the set-up:
 
-    make          # sizes, renders and lays out the default design, q4's 15 comparator slices and its encoder, and builds their GDS
+    make          # sizes, renders and lays out the default design, q4's 15 comparator slices, its encoder and its sequencer, and builds their GDS
     make test     # the unit tests and the sign-off runs below
 
 Every target that needs Python first makes a virtual environment in build/venv (`python3 -m venv`)
@@ -22,7 +22,7 @@ and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
 `make test` runs, in order:
 1. `make tables`, then pytest: the unit tests, and the tables against a direct ngspice operating
    point at four points off the grid.
-2. `make slices`: sizes the 15 slices of q4 and the encoder with `torsiz flash`, renders and lays them out, and
+2. `make slices`: sizes the 15 slices of q4, the encoder and the sequencer with `torsiz flash`, renders and lays them out, and
    builds build/gds/*.gds in Magic (the same as `make`).
 3. `signoff run signoff/slices.toml`: DRC, LVS and extraction of every slice, its quantization
    inverter, the latch and a strip of two slices; each slice's rows on the extracted layout; and the
@@ -32,7 +32,10 @@ and `signoff`. The IHP SG13G2 kit lies under PDK_ROOT (default /opt/pdk).
    SIGNOFF PASS.
 5. `signoff run signoff/encoder.toml`: DRC, LVS and extraction of the encoder and its cells, and
    the sparkle bench on the extracted encoder. It must end in SIGNOFF PASS.
-6. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
+6. `signoff run signoff/sequencer.toml`: DRC, LVS and extraction of the sequencer and its cells, and its
+   timing and decide benches on the extracted layout at the 9 corners of q4's short form. It must end in
+   SIGNOFF PASS.
+7. `signoff run signoff/q4.toml`: the 4-bit quantizer q4 against the short form of its
    specification. q4 is not built yet, so it must end in SIGNOFF OPEN, with every open item on
    signoff/pending.
 
@@ -95,7 +98,8 @@ as it was. Other files in DIR are kept.
 writes DIR/layout/CELL.tcl, the Magic Tcl of every cell. Run from the project's root, each script
 writes build/mag/CELL.mag and build/gds/CELL.gds. `make` runs them in this order, each cell after
 the cells whose .mag it reads: the quantization inverters and sharpeners, the latch, the slices,
-slice_pair, array15, then the encoder's inverter, xor2 and register, then the encoder. DIR/layout is replaced whole
+slice_pair, array15, then the encoder's inverter, xor2 and register, then the encoder, then the sequencer's nand2
+and delay cells, then the sequencer. DIR/layout is replaced whole
 in the same way as render's folders.
 
 Every command refuses a supply outside 3.0 to 3.6 V (the thick oxide's 3.3 V +/- 10 %) and a
@@ -116,14 +120,15 @@ An -o folder that cannot be written counts as bad input too, whether it is read-
 file or is itself a file.
 A target current must be above 0 and a target corner must be one the kit names. A cell may not take
 a name that torsiz gives a cell of its own (CELL_inv, CELL_shp, latch, slice_pair, array15 and the
-other array names, and the encoder's inverter, xor2, register and encoder), and two slices may not
+other array names, the encoder's inverter, xor2, register and encoder, and the sequencer's nand2, delay_lat,
+delay_eval, delay_pg, delay_pb and sequencer), and two slices may not
 share a tap. A sizes file with a flash block must hold the request as flash writes it: bits from 2
 to 6, a full scale LO below HI within the supply, lsb_v equal to (HI - LO) / 2^bits within 1 uV, a
 current above 0 and a unit length within the kit's range. It must also hold exactly one slice at
 each tap from 1 to 2^bits - 1, each with its solved figures and its predictions at all 9 (VDD, T)
 points of tt, so a file cut short is refused.
 
-    torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u [--l 1u] [--tables build/tables] -o SIZES
+    torsiz flash --bits 4 --fs 1.1:2.1 --ids 2u [--l 1u] [--t-eval 600n] [--tables build/tables] -o SIZES
 
 sizes the slices of a flash quantizer: the taps lie at 1.1 V + k x LSB, k = 1..15, with LSB =
 (2.1 - 1.1) V / 16 = 62.5 mV. Each quantization inverter is sized by the solver of `torsiz inverter`,
@@ -132,7 +137,9 @@ so that its own DC trip is its tap with --ids through it at tt, 3.3 V, 27 C. SIZ
 and the provenance of every table used. --bits runs from 2 to 6; the 6-bit quantizer is the next
 release's and is not signed off. SIZES holds the sizes of the encoder's cells only at 4 bits, because
 the encoder that torsiz draws takes 15 thermometer bits, and a sizes file with an encoder beside a flash
-block of other than 4 bits is refused with exit 2. A tap that the kit cannot reach exits 2, naming the tap, its voltage
+block of other than 4 bits is refused with exit 2. At 4 bits it also sizes the sequencer, whose evaluate window
+lasts --t-eval at tt, 3.3 V, 27 C (see "The sequencer" below). A window that no cap_cmim within the kit's 2 to 30 um
+sides can time exits 2, naming the delay cell and the span it can reach. A tap that the kit cannot reach exits 2, naming the tap, its voltage
 and the least current or length that would reach it, and no sizes file is left. When a solved trip
 at tt, 3.3 V, 27 C lies more than 0.1 LSB from its tap, or the trips do not rise with k, flash
 prints its table, exits 1 with one line naming the worst tap and writes no sizes file. In q4 the
@@ -183,3 +190,20 @@ thermometer word and every word with one bubble through the registers, and holds
 behavioural Gray decode in torsiz.decode, which also holds the direct 1-of-n path that the bench
 prints beside it. `make test` runs it whole, and it must end in SIGNOFF PASS. The datasheet is "q4
 encoder: datasheet".
+
+## The sequencer
+
+The sequencer makes, from each rising edge of CLK, the evaluate window EVAL (and EVALB), the latch
+enable LAT (and LATB), which falls about 50 ns before EVAL, and then the register clocks PG and PB. TE
+high holds EVAL and LAT high for the quasi-static benches; it is tied low in use. Four delay cells
+set the timing. Each is a ramp, a stack of pMOS of L 10 um charging a cap_cmim from 0 V, and a long
+detector inverter that fires when the ramp crosses its trip. The stack is off and the capacitor
+held at 0 V while the cell's input is low, so no node carries a bias current between edges.
+`torsiz flash` sizes the capacitors on the tt tables so that EVAL lasts --t-eval (600 ns by default)
+at tt, 3.3 V, 27 C, and writes the prediction to the sizes file. `torsiz render` writes the nand2, the
+delay cells, the sequencer and two benches, and `torsiz layout` their Magic Tcl, with each MIM drawn
+as paint over its cell. signoff/sequencer.toml runs DRC, LVS and extraction and both benches on the
+extracted sequencer at the 9 corners of q4's short form: the timing bench (start-up with CLK low,
+three periods of CLK, then TE high) and the decide bench, in which slices 1 and 15 decide 0.25 LSB
+from the opposite state inside the window that the sequencer makes. `make test` runs it whole, and
+it must end in SIGNOFF PASS. The datasheet is "q4 sequencer: datasheet".
