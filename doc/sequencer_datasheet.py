@@ -287,16 +287,18 @@ def conversion(data, path):
     rises = edges(data["time"], data["v(eval)"], level, True)
     pb = edges(data["time"], data["v(pb)"], level, True)
     out = []
+    # as the post takes them: a window runs from its CLK edge to the next one or to TE rising
     for start, stop in zip(clk, clk[1:] + [math.inf]):
-        if stop > te[0]:
+        if start >= te[0]:
             break
+        stop = min(stop, te[0])
         row = (start, first_after(falls["lat"], start, stop), first_after(rises, start, stop),
                first_after(falls["eval"], start, stop), first_after(pb, start, stop))
         if None in row:
             fail(f"{path}: no LAT, EVAL or PB edge after CLK at {start * 1e6:.3f} us")
         out.append(row)
     if len(out) < 2:
-        fail(f"{path}: {len(out)} whole periods of CLK before TE rises, and the plot needs the second")
+        fail(f"{path}: {len(out)} CLK edges before TE rises, and the plot needs the second")
     return out, vdd
 
 
@@ -762,6 +764,12 @@ def build(name, run):
     shortest = min(evals, key=evals.get)
     by_name = {point[0]: point for point in points}
     shares = [100 * found[c][0]["lat_to_eval_ns"] / evals[c] for c in evals]
+    closes = {point[0]: found[point[0]][0]["lat_close_ns"] for point in points}
+    slowest = max(closes, key=closes.get)
+    floors = [row["min"] for row in specs if row.get("figure") == "timing.lat_to_eval_ns" and "min" in row]
+    if len(floors) != 1:
+        fail(f"{CONFIG}: {len(floors)} rows with a least value on timing.lat_to_eval_ns, not 1")
+    gap_floor = floors[0]
     out += [
         "",
         paragraph(
@@ -770,7 +778,11 @@ def build(name, run):
             f"least), or {evals[shortest] / tt_eval:.2f} to {evals[longest] / tt_eval:.2f} of its value at tt.",
             "Every delay is a ramp into a MIM up to a threshold, and the delays move together. LAT to EVAL stays",
             f"between {min(shares):.1f} and {max(shares):.1f} % of t_eval at every corner.",
-            f"The latch margin runs {about(specs, 'timing.latch_margin_ns')}. LAT to PG and PG to PB must cover",
+            f"The latch margin runs {about(specs, 'timing.latch_margin_ns')}. The latch closes within",
+            f"{closes[slowest]:.1f} ns of LAT starting to fall (at {label(by_name[slowest])}, the slowest), the",
+            "time from LAT at 90 % of VDD to LAT under 10 % and LATB over 90 %. Row lat_to_eval keeps at least",
+            f"{gap_floor:g} ns from LAT falling to EVAL falling, {gap_floor / closes[slowest]:.1f} times that, so",
+            "that the latch has shut before the sharpeners let go. LAT to PG and PG to PB must cover",
             "the settling of the encoder's Gray tree and binary chain, which \"q4 encoder: datasheet\" gives in its",
             "section \"Sparkle testbench\"."),
         "",
@@ -806,7 +818,7 @@ def build(name, run):
             f"The timing bench ramps VDD from 0 V to the corner's supply in {ramp_us:g} us with CLK low, so the",
             "delay cells and the gates power up in no defined state. CLK first rises at",
             f"{first_us:g} us and then every {period_us:g} us, high for {high_us:g} us with {edge_ns:g} ns edges.",
-            f"TE rises at {te_us:g} us, after {COUNTS[len(windows)]} periods, and the bench runs on to {stop_us:g} us",
+            f"TE rises at {te_us:g} us, after {COUNTS[len(windows)]} CLK edges, and the bench runs on to {stop_us:g} us",
             "with TE high. A start-up edge is a rising edge of EVAL, LAT, PG or PB before the first CLK edge.",
             "The first window is held against the last one before TE rises, and a window error is a period in",
             "which EVAL, LAT, PG or PB does not pulse exactly once. While TE is high, EVAL and LAT must not fall",

@@ -187,6 +187,61 @@ error, both paths at 15 LSB, and these delays:
 The slowest point is ss 3.0 V 85 C (25.0 ns and 12.5 ns, the configuration's own corner), so that corner
 stays the one that the rows judge.
 
+## The sequencer
+
+Areas in signoff's figures (the run of the datasheet "q4 sequencer: datasheet", on the tree of the commit "The
+sequencer of q4: delay cells on cap_cmim sized from the tables, its nand2 and layout, timing and decide benches at
+the 9 corners in CI"): nand2 15.2 um2, delay_lat 571.4 um2, delay_eval, delay_pg and delay_pb 149.7 um2 each, and
+the sequencer 1,751 um2, 4.4 % of q4's 40,000 um2. The floor plan is 90.9 x 19.0 um, so the sequencer fits under
+the array beside or below the encoder.
+
+That run, `taskset -c 0,1 signoff run signoff/sequencer.toml`, took 152 s of wall time and 284 core-seconds
+(279 s user, 4.7 s system), within the 600 core-seconds that the sequencer may use in CI. signoff printed drc 12 s,
+lvs 4 s, pex 4 s and spec 152 s, the groups overlapping. The spec group runs 18 decks: the timing bench at 9
+corners, a few seconds each, and the decide bench at 9 corners, which takes 14 to 19 s at 85 C and 27 C and 38 to
+42 s at -40 C (the extracted decks rerun in ngspice alone, one thread each, four at a time).
+
+### Convergence of the decide bench
+
+The decide bench clocks the extracted slices 1 and 15 with the extracted sequencer. Runs of 2026-12-24, first on the
+schematic netlists at the 9 corners, then on the decks that signoff wrote for the extracted layout:
+
+| options and bench capacitors | result |
+|---|---|
+| Gear, itl1 500, no bench capacitors | "timestep too small" as EVAL first falls, at tt |
+| as above, 10 fF on every inner stack node of both slices | runs at tt until 25.55 us, then "timestep too small" |
+| as above, itl4 200 or KLU | runs, but at reltol 1e-3 the closed latch of slice 15 jumped to its other state within one 4.7 ns step as EVAL fell, one decision error |
+| reltol 1e-4 | no decision error at tt; the transient's operating point or a CLK edge stopped at 3 of 9 corners, and the DC sweep of slice 1 at tt 3.0 V -40 C needed a .nodeset (adopted) |
+| reltol 1e-4, abstol 1e-13 or 1e-14, or gmin 1e-15 | a different corner stops each time |
+| the same decks with each cap_cmim replaced by an ideal capacitor | every corner runs: the MIM model's 55 mOhm series resistor is the trouble |
+| reltol 1e-4, pivrel 1e-2 | the 9 schematic corners run; on the extracted decks sf 3.0 V -40 C stopped at 25.18 us |
+| reltol 1e-4, pivrel 1e-1 (adopted) | the 9 extracted corners run with no decision error, and so do the 8 crossings below |
+
+The 10 fF bench capacitors slow the slices' decisions. With 20 fF on the same nodes the least margin fell from
+187.0 to 144.0 ns at tt, 3.3 V, 27 C and from 141.7 to 114.1 ns at ff, 3.6 V, -40 C, so the extrapolation to no
+added capacitance (2 m(c) - m(2c)) gives about 230 and 169 ns. The margins that the rows judge are the lower ones.
+
+### Crossings of the ranges
+
+Both benches once outside CI, on the same tree, at points beyond the configuration's corners, with the MIM at
+its low (cap_bcs, 0.9 of typical) and high (cap_wcs, 1.1) corners as well as typical: `signoff run` of a copy of
+signoff/sequencer.toml with these corners. Every row passed (SIGNOFF PASS).
+
+| corner | MIM | t_eval (ns) | LAT to EVAL (ns) | CLK to PB (ns) | supply (uA) | decision margin (ns) |
+|---|---|---|---|---|---|---|
+| tt 3.3 V 27 C | low | 577.6 | 55.1 | 688.4 | 0.274 | 135.5 |
+| tt 3.3 V 27 C | high | 681.6 | 56.7 | 807.3 | 0.300 | 238.5 |
+| ss 3.0 V -40 C | high | 685.6 | 61.3 | 811.0 | 0.252 | 259.6 |
+| ss 3.0 V 85 C | high | 1000.1 | 86.5 | 1182.6 | 0.259 | 340.6 |
+| ff 3.0 V 85 C | low | 713.4 | 66.1 | 851.8 | 0.264 | 191.9 |
+| ff 3.6 V -40 C | low | 385.2 | 36.0 | 459.6 | 0.326 | 107.2 |
+| fs 3.0 V 85 C | low | 785.5 | 71.9 | 937.7 | 0.245 | 207.3 |
+| sf 3.6 V -40 C | high | 486.6 | 43.0 | 576.7 | 0.325 | 171.4 |
+
+The least window margin, 107.2 ns, and the shortest LAT to EVAL, 36.0 ns, are at ff 3.6 V -40 C with the low MIM,
+and the latest PB, 1,182.6 ns, is at ss 3.0 V 85 C with the high MIM, within the 1,350 ns of row clk_to_pb. The
+configuration's own corners stay those with the least margin at typical MIM, so no corner was added.
+
 ## Seconds per run and per point
 
 Measured by running the deck that signoff wrote (tt, 3.3 V, 27 C, extracted netlist) in ngspice
@@ -251,7 +306,7 @@ took 12.1 s of 15.7 s for tap 8, in 2.7 million table reads of one device's VDS 
 
 ## CI after the venv set-up
 
-Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, runs 9 and 10 on 2026-12-24, 8-core machine), each with an empty HOME and a
+Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, runs 9 to 11 on 2026-12-24, 8-core machine), each with an empty HOME and a
 read-only copy of shared/ beside the clone. Runs 1 and 2 are on the commit "The two locked forms of
 q4, set-up in a venv, supply and temperature ranges, doc/ with the review table", the others on the
 commit each names. Runs held to cores 0 and 1 shared the machine with other work on cores 2 to 7.
@@ -268,6 +323,7 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 | 8 | as 4, on the tree of the commit "Sparkle bench: 20 fF on every node and a start from 0 V; the study of the bench on the encoder's schematic" | 2 | 944 s | pytest 92.5 s (511 tests) | slices.toml with the encoder's cells (spec 210 s, faults 27 s): SIGNOFF PASS; array.toml (spec 523 s): SIGNOFF PASS |
 | 9 | as 4, on the tree of the commit "Array datasheet from a whole run on the committed tree" (the array's ramp at 0.16 mV/us with a 5 us ceiling) | 2 | 1,129 s | pytest 170.7 s (845 tests) | slices.toml (spec 202 s, faults 25 s): SIGNOFF PASS; array.toml (spec 645 s): SIGNOFF PASS |
 | 10 | as 4, on the tree of the commit "Study of the sparkle bench on the schematic rerun; test sizes of other widths leave the encoder out" (the encoder laid out, with its own sign-off) | 2 | 1,842 s | pytest 284.4 s (835 tests) | slices.toml (spec 275 s, faults 33 s): SIGNOFF PASS; array.toml (spec 778 s): SIGNOFF PASS; encoder.toml (spec 353 s): SIGNOFF PASS |
+| 11 | as 4, on the tree of the commit "Decoder: one code error of a code against its word, used by the sparkle post and the datasheet; flash adds the encoder only at 4 bits" | 2 | 1,235 s | 842 tests passed (pytest seconds not kept) | slices.toml (spec 149 s), array.toml (spec 564 s), encoder.toml (spec 253 s): each SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).
