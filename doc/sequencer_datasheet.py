@@ -598,6 +598,7 @@ def build(name, run):
     pex = report.get("checks", {}).get("pex", {}).get("items", [])
     capacitance_only = bool(pex) and all(" and 0 resistors " in item.get("text", "") for item in pex)
     rate_ks = 1e3 / period_us
+    latest_pb = max(found[point[0]][0]["clk_to_pb_ns"] for point in points)
 
     out = [
         "# q4 sequencer: datasheet",
@@ -623,7 +624,10 @@ def build(name, run):
             f"{target['corner']}, {target['vdd_v']:g} V, {target['temp_c']:g} C for a window t_eval of",
             f"{target['t_eval_ns']:g} ns, with LAT falling {target['gap_ns']:g} ns before EVAL, PG rising",
             f"{target['pg_ns']:g} ns after EVAL falls and PB {target['pb_ns']:g} ns after PG.",
-            "When CLK falls, LAT and EVAL stay low and the delay cells reset within a few ns."),
+            "When CLK falls, LAT and EVAL stay low and the delay cells reset within a few ns.",
+            "Note that the window is cut short if CLK falls early: LAT and EVAL then fall together, and PG or PB",
+            f"may never rise. CLK must therefore stay high longer than CLK to PB, at most {latest_pb:.0f} ns over",
+            f"the corners of this run, which the {high_us:g} us high time of CLK at {rate_ks:g} kS/s holds easily."),
         "",
         paragraph(
             "A delay cell is an input inverter, a ramp and a detector. While IN is low, INB is high and a reset",

@@ -306,7 +306,7 @@ took 12.1 s of 15.7 s for tap 8, in 2.7 million table reads of one device's VDS 
 
 ## CI after the venv set-up
 
-Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, runs 9 to 11 on 2026-12-24, 8-core machine), each with an empty HOME and a
+Runs of `bash .ci/run` on clean clones (runs 1 to 8 on 2026-12-23, runs 9 to 12 on 2026-12-24, 8-core machine), each with an empty HOME and a
 read-only copy of shared/ beside the clone. Runs 1 and 2 are on the commit "The two locked forms of
 q4, set-up in a venv, supply and temperature ranges, doc/ with the review table", the others on the
 commit each names. Runs held to cores 0 and 1 shared the machine with other work on cores 2 to 7.
@@ -324,6 +324,7 @@ commit each names. Runs held to cores 0 and 1 shared the machine with other work
 | 9 | as 4, on the tree of the commit "Array datasheet from a whole run on the committed tree" (the array's ramp at 0.16 mV/us with a 5 us ceiling) | 2 | 1,129 s | pytest 170.7 s (845 tests) | slices.toml (spec 202 s, faults 25 s): SIGNOFF PASS; array.toml (spec 645 s): SIGNOFF PASS |
 | 10 | as 4, on the tree of the commit "Study of the sparkle bench on the schematic rerun; test sizes of other widths leave the encoder out" (the encoder laid out, with its own sign-off) | 2 | 1,842 s | pytest 284.4 s (835 tests) | slices.toml (spec 275 s, faults 33 s): SIGNOFF PASS; array.toml (spec 778 s): SIGNOFF PASS; encoder.toml (spec 353 s): SIGNOFF PASS |
 | 11 | as 4, on the tree of the commit "Decoder: one code error of a code against its word, used by the sparkle post and the datasheet; flash adds the encoder only at 4 bits" | 2 | 1,235 s | 842 tests passed (pytest seconds not kept) | slices.toml (spec 149 s), array.toml (spec 564 s), encoder.toml (spec 253 s): each SIGNOFF PASS |
+| 12 | as 4, on the tree of the commit "Sequencer datasheet from a whole run on the committed tree; budget of the sequencer, its decide bench's convergence and its crossings; review table" (the sequencer with its own sign-off) | 2 | 1,305 s | pytest 193.0 s (1,086 tests) | slices.toml (spec 168 s, faults 27 s), array.toml (spec 474 s), encoder.toml (spec 229 s), sequencer.toml (spec 137 s): each SIGNOFF PASS |
 
 All built the venv in build/venv (about 14 s) and ended `signoff run signoff/q4.toml` in SIGNOFF OPEN
 with lock PASS (3 of 3 locked files).

@@ -15,7 +15,10 @@ because the latches have to close on outputs that the sharpeners are still drivi
 inverters would let go of their outputs while the latches were still open. PG rises once the latches hold the
 thermometer word and the Gray tree has settled, and PB once the binary chain has settled. The cells are sized at
 tt, 3.3 V, 27 C for a window t_eval of 600 ns, with LAT falling 50 ns before EVAL, PG rising 50 ns after EVAL falls
-and PB 50 ns after PG. When CLK falls, LAT and EVAL stay low and the delay cells reset within a few ns.
+and PB 50 ns after PG. When CLK falls, LAT and EVAL stay low and the delay cells reset within a few ns. Note that
+the window is cut short if CLK falls early: LAT and EVAL then fall together, and PG or PB may never rise. CLK must
+therefore stay high longer than CLK to PB, at most 1097 ns over the corners of this run, which the 10 us high time
+of CLK at 50 kS/s holds easily.
 
 A delay cell is an input inverter, a ramp and a detector. While IN is low, INB is high and a reset nMOS holds X,
 the top plate of a MIM cap_cmim, at VSS. When IN rises, INB falls, the reset turns off and a header pMOS and a
