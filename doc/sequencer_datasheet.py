@@ -697,7 +697,7 @@ def build(name, run):
             f"{limit_at(specs, 'timing.t_eval_ns', 'tt')} ns. The sizing predicts CLK to PB, the four delays",
             f"together, as {clk_to_pb:.1f} ns, and the run gives {tt_timing['clk_to_pb_ns']:.1f} ns."),
         "",
-        "## delay_lat by hand",
+        "## delay_lat as C x dV / I",
         "",
         paragraph(
             f"The ramp of {HAND_CELL} charges C, the MIM and the detector's gate, from 0 V to the detector's trip",

@@ -569,3 +569,12 @@ def test_missing_files_exit_1(tmp_path, point, capsys):
 def test_usage_exits_2(argv, capsys):
     assert seqbench.main(argv) == 2
     assert capsys.readouterr().err.startswith("usage: ")
+
+
+@pytest.mark.parametrize("argv", [["decide"], ["timing", str(Q4)]])
+def test_no_file_and_no_signoff_dir_exits_2(argv, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    for name, value in (("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    assert seqbench.main(argv) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

@@ -18,12 +18,17 @@ from .errors import InputError, MeasureError, NgspiceError
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
+def _scaled(word):
+    """A number with an optional SI prefix (2u, 600n), or nan."""
+    try:
+        return float(word[:-1]) * _SCALE[word[-1]] if word and word[-1] in _SCALE else float(word)
+    except ValueError:
+        return math.nan
+
+
 def _amps(text, what):
     text = text.strip().lower().rstrip("a")
-    try:
-        amps = float(text[:-1]) * _SCALE[text[-1]] if text and text[-1] in _SCALE else float(text)
-    except ValueError:
-        amps = math.nan
+    amps = _scaled(text)
     if not math.isfinite(amps):
         raise InputError(f"{what} {text!r}: not a current such as 2u")
     return amps
@@ -38,11 +43,7 @@ def _current(text, what):
 
 def _seconds(text, what):
     word = text.strip().lower()
-    word = word[:-1] if word.endswith("s") and len(word) > 1 else word
-    try:
-        value = float(word[:-1]) * _SCALE[word[-1]] if word and word[-1] in _SCALE else float(word)
-    except ValueError:
-        value = math.nan
+    value = _scaled(word[:-1] if word.endswith("s") and len(word) > 1 else word)
     if not math.isfinite(value) or not value > 0:
         raise InputError(f"{what} {text.strip()!r}: not a time above 0 such as 600n")
     return value

@@ -85,13 +85,17 @@ def _inner_nodes(inv):
             + ["ph1", *(f"pp{i}" for i in range(1, inv["p"]["stack"]))])
 
 
+def stack_nodes(name, cell):
+    """[(stage, node)] of every inner stack node of slice NAME's quantization inverter (xq) and sharpener (xs)."""
+    inverters = sz.inverter_cells(name, cell)
+    return [(stage, node) for stage, inv_name in (("xq", f"{name}_inv"), ("xs", sz.sharpener_cell(name, cell)))
+            for node in _inner_nodes(inverters[inv_name])]
+
+
 def ramp_caps(name, cell):
     """[(node below one slice, bench capacitance)] of the array's ramp benches for slice NAME: every inner stack
-    node of its quantization inverter (xq) and sharpener (xs), then the sharpener output and the latch's two nodes."""
-    inverters = sz.inverter_cells(name, cell)
-    caps = []
-    for stage, inv_name in (("xq", f"{name}_inv"), ("xs", sz.sharpener_cell(name, cell))):
-        caps += [(f"{stage}.{node}", ARRAY_RAMP["inner_cap"][stage]) for node in _inner_nodes(inverters[inv_name])]
+    node, then the sharpener output and the latch's two nodes."""
+    caps = [(f"{stage}.{node}", ARRAY_RAMP["inner_cap"][stage]) for stage, node in stack_nodes(name, cell)]
     return caps + [(node, ARRAY_RAMP["inner_cap"]["latch"]) for node in ("out", "xl.x", "xl.xb")]
 
 
@@ -180,9 +184,7 @@ def _sequencer(env, common, sizes, out):
         x = cell["solved"]["vm_v"] / cell["target"]["vdd_v"] if "solved" in cell else cell["target"]["vm_v"] / cell["target"]["vdd_v"]
         span = bench["x_span"]
         slices.append({"cell": name, "tap": tap, "x": f"{x:.5f}", "x_low": f"{x - span:.5f}", "x_high": f"{x + span:.5f}"})
-        inverters = sz.inverter_cells(name, cell)
-        for stage, inv_name in (("xq", f"{name}_inv"), ("xs", sz.sharpener_cell(name, cell))):
-            caps += [(f"x{tap}.{stage}.{node}", sequencer.DECIDE["stack_cap"]) for node in _inner_nodes(inverters[inv_name])]
+        caps += [(f"x{tap}.{stage}.{node}", bench["stack_cap"]) for stage, node in stack_nodes(name, cell)]
         includes += [inv for inv in sz.inverter_cells(name, cell) if inv not in includes] + [name]
     out[f"benches/{sz.SEQUENCER_CELL}_decide.sp"] = env.get_template("sequencer_decide.sp.j2").render(
         common, cell=sz.SEQUENCER_CELL, b=bench, slices=slices, caps=caps, includes=includes + own)

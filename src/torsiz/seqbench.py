@@ -1,7 +1,6 @@
 """Posts of the sequencer's benches (python3 -m torsiz.seqbench timing SIZES | decide [FILE])."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from . import sizes as sz
 from .errors import InputError, MeasureError
-from .measure import _crossings, at_index, read_wrdata
+from .measure import _Usage, _crossings, _signoff_file, _signoff_point, at_index, read_wrdata
 
 TIMING_VECTORS = ["v(clk)", "v(te)", "v(eval)", "v(evalb)", "v(lat)", "v(latb)", "v(pg)", "v(pb)", "v(vdd)", "i(vdd)"]
 PULSED = ("eval", "lat", "pg", "pb")
@@ -212,18 +211,6 @@ def decide(path):
     return decide_figures(read_wrdata(path, names), taps, str(path))
 
 
-def _point():
-    try:
-        return (os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (KeyError, ValueError):
-        raise MeasureError("the timing post reads SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP; one is missing "
-                           "or not a number") from None
-
-
-def _file(words, default):
-    return Path(words[0]) if words else Path(os.environ.get("SIGNOFF_DIR", ".")) / default
-
-
 USAGE = "usage: python3 -m torsiz.seqbench timing SIZES [FILE] | decide [FILE]"
 
 
@@ -231,12 +218,15 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if argv[:1] == ["timing"] and len(argv) in (2, 3):
-            figures = timing(_file(argv[2:], "timing.dat"), argv[1], _point())
+            figures = timing(_signoff_file(argv[2:], "timing.dat"), argv[1], _signoff_point("the timing post"))
         elif argv[:1] == ["decide"] and len(argv) in (1, 2):
-            figures = decide(_file(argv[1:], "decide.dat"))
+            figures = decide(_signoff_file(argv[1:], "decide.dat"))
         else:
             print(USAGE, file=sys.stderr)
             return 2
+    except _Usage as usage:
+        print(f"torsiz.seqbench {argv[0]}: {usage}", file=sys.stderr)
+        return 2
     except MeasureError as error:
         print(f"torsiz.seqbench {argv[0]}: {error}", file=sys.stderr)
         return 1

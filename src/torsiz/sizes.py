@@ -83,16 +83,16 @@ def _inverter(data, where, kit):
     return out
 
 
+def _device(data, where, kind, kit):
+    w_um = _need(data, "w_um", where, float)
+    l_um = _need(data, "l_um", where, float)
+    kit.check_size(kind, w_um, l_um, where)
+    return {"w_um": w_um, "l_um": l_um}
+
+
 def _pair(data, where, kit):
     """An nMOS and a pMOS, each of one width and length."""
-    out = {}
-    for kind in ("n", "p"):
-        dev = _need(data, kind, where, dict)
-        w_um = _need(dev, "w_um", f"{where}.{kind}", float)
-        l_um = _need(dev, "l_um", f"{where}.{kind}", float)
-        kit.check_size(kind, w_um, l_um, f"{where}.{kind}")
-        out[kind] = {"w_um": w_um, "l_um": l_um}
-    return out
+    return {kind: _device(_need(data, kind, where, dict), f"{where}.{kind}", kind, kit) for kind in ("n", "p")}
 
 
 def _latch(data, where, kit):
@@ -106,13 +106,6 @@ def _encoder(data, where, kit):
     return {INVERTER_CELL: _pair(_need(data, INVERTER_CELL, where, dict), f"{where}.{INVERTER_CELL}", kit),
             XOR_CELL: {part: _pair(_need(xor2, part, f"{where}.{XOR_CELL}", dict), f"{where}.{XOR_CELL}.{part}", kit)
                        for part in XOR_PARTS}}
-
-
-def _device(data, where, kind, kit):
-    w_um = _need(data, "w_um", where, float)
-    l_um = _need(data, "l_um", where, float)
-    kit.check_size(kind, w_um, l_um, where)
-    return {"w_um": w_um, "l_um": l_um}
 
 
 def _mim_side(data, where, kit):

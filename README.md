@@ -194,9 +194,10 @@ encoder: datasheet".
 ## The sequencer
 
 The sequencer makes, from each rising edge of CLK, the evaluate window EVAL (and EVALB), the latch
-enable LAT (and LATB), which falls about 50 ns before EVAL, and then the register clocks PG and PB. TE
+enable LAT (and LATB), which is sized to fall 50 ns before EVAL, and then the register clocks PG and PB. TE
 high holds EVAL and LAT high for the quasi-static benches; it is tied low in use. CLK must stay high
-longer than CLK to PB (about 1.2 us at the slowest corner), or the window is cut short. Four delay cells
+longer than CLK to PB, or the window is cut short. CLK to PB is at most 1,097 ns over the 9 corners in the run of
+"q4 sequencer: datasheet", and 1,183 ns at the crossings in "Budget", section "The sequencer". Four delay cells
 set the timing. Each is a ramp, a stack of pMOS of L 10 um charging a cap_cmim from 0 V, and a long
 detector inverter that fires when the ramp crosses its trip. The stack is off and the capacitor
 held at 0 V while the cell's input is low, so no node carries a bias current between edges.

@@ -217,7 +217,9 @@ schematic netlists at the 9 corners, then on the decks that signoff wrote for th
 | reltol 1e-4, pivrel 1e-2 | the 9 schematic corners run; on the extracted decks sf 3.0 V -40 C stopped at 25.18 us |
 | reltol 1e-4, pivrel 1e-1 (adopted) | the 9 extracted corners run with no decision error, and so do the 8 crossings below |
 
-The 10 fF bench capacitors slow the slices' decisions. With 20 fF on the same nodes the least margin fell from
+The 10 fF bench capacitors slow the slices' decisions. The decks that signoff wrote at tt and ff 3.6 V -40 C,
+equal to those of the datasheet's run, were rerun in ngspice alone with 20 fF on the same nodes, and the least
+margin fell from
 187.0 to 144.0 ns at tt, 3.3 V, 27 C and from 141.7 to 114.1 ns at ff, 3.6 V, -40 C, so the extrapolation to no
 added capacitance (2 m(c) - m(2c)) gives about 230 and 169 ns. The margins that the rows judge are the lower ones.
 

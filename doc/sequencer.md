@@ -87,7 +87,7 @@ The sizing predicts t_eval = 600.1 ns at tt, 3.3 V, 27 C, delay_lat and delay_ev
 there, +5.2 % from the prediction (t_eval_prediction, at most 10 %), and t_eval_tt asks for 540 to 660 ns. The
 sizing predicts CLK to PB, the four delays together, as 700.1 ns, and the run gives 750.3 ns.
 
-## delay_lat by hand
+## delay_lat as C x dV / I
 
 The ramp of delay_lat charges C, the MIM and the detector's gate, from 0 V to the detector's trip dV with the
 current I of its pMOS stack, so the ramp lasts C x dV / I. The MIM's capacitance comes from the area and edge
