@@ -163,7 +163,14 @@ study "Sizing of cmp_tap08", stays as the unit tests' input.
 ## The array of slices
 
 array15 places the 15 slices side by side at their pitch (5,934 um2); `torsiz render` and `torsiz layout`
-write it with the slices. The transfer and trips benches ramp VIN from 0 V to VDD
+write it with the slices.
+
+VIN must be driven from a source of 50 kOhm or less. It is the gates of the 15 quantization inverters, with
+no sample-and-hold in front of them, and each rising edge of EVAL kicks it by several LSB. The kick must
+settle before LAT falls. From a source of a few hundred kOhm it has not settled by then, and the codes are
+wrong.
+
+The transfer and trips benches ramp VIN from 0 V to VDD
 (designs/q4/benches/array15_*.sp), at 0.16 mV/us across the taps with a 5 us step ceiling, with bench
 capacitors on the slices' inner nodes so that ngspice does not stop on "timestep too small" (study
 "Where the array's ramp stops"). Their posts read the full scale and the number of comparators from the
